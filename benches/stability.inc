@@ -1,0 +1,49 @@
+* LOOP PROBES
+* The blocks of esscat and tia_core are placed one by one so that Tian probes can break three loops:
+* the sense-side capacitive loop at the follower gate, the common-mode loop at vctl,
+* and the residual feedthrough loop at the drive pin. Wire loads repeat those of tia_core.
+.include cells/core_amp.spice
+.include cells/follower.spice
+.include cells/load.spice
+vdd vdd 0 {vdd}
+vrange range_in 0 {range_level*vdd}
+rrange range_in range 1k
+celectrode sense drive_load 1p
+coutp outp 0 200f
+coutn outn 0 200f
+
+xamp sense inn ap an vicm vdd 0 core_amp
+xfol ap_load an sense inn outp outn vctl_load range drive_load vicm vdd 0 follower
+xload outp outn vdd 0 load
+cwsense sense 0 20f
+cwinn inn 0 20f
+cwap ap 0 15f
+cwan an 0 15f
+cwoutp outp 0 30f
+cwoutn outn 0 30f
+cwdrive drive_load 0 30f
+
+xcmfb outp outn vocm ibias_cmfb vctl vdd 0 cmfb
+xdrv outp outn drive range ibias_drv vdd 0 driver
+xbias ibias_cmfb ibias_drv vicm vocm vdd 0 bias
+
+vcap ap_load ap dc 0 ac 0
+icap 0 ap dc 0 ac 0
+vcm vctl_load vctl dc 0 ac 0
+icm 0 vctl dc 0 ac 0
+vfeed drive_load drive dc 0 ac 0
+ifeed 0 drive dc 0 ac 0
+
+.control
+op
+foreach loop cap cm feed
+  alter v$loop acmag=1
+  ac dec 50 1e4 1e10
+  write {$loop}_v.raw v(ap) i(vcap) v(vctl) i(vcm) v(drive) i(vfeed)
+  alter v$loop acmag=0
+  alter i$loop acmag=1
+  ac dec 50 1e4 1e10
+  write {$loop}_i.raw v(ap) i(vcap) v(vctl) i(vcm) v(drive) i(vfeed)
+  alter i$loop acmag=0
+end
+.endc

@@ -1,0 +1,52 @@
+"""Loop gain from a Tian probe, and margins of loops that start anywhere on the plane."""
+
+import math
+
+import numpy as np
+
+from .measure import MeasureError
+
+
+def tian_loop_gain(vx_voltage_run, ix_voltage_run, vx_current_run, ix_current_run):
+    """Loop gain T (closed loop 1/(1+T)) from the two runs of a Tian probe.
+
+    The probe is a voltage source from the driving node x to the driven node y
+    (v(y) = v(x) + V) and a current source into x. A run with only the voltage
+    source at 1 gives v(x) and the current through the source from x to y; a
+    run with only the current source at 1 gives the same two quantities.
+    """
+    a = np.asarray(vx_voltage_run, dtype=complex)
+    b = np.asarray(ix_voltage_run, dtype=complex)
+    c = np.asarray(vx_current_run, dtype=complex)
+    d = np.asarray(ix_current_run, dtype=complex)
+    if not (a.shape == b.shape == c.shape == d.shape) or a.ndim != 1:
+        raise MeasureError("tian_loop_gain: the four arrays must be 1-D and of one length")
+    cross = a * d - b * c
+    denominator = 2 * (b * c - a * d) + a - d + 1
+    if np.any(denominator == 0):
+        raise MeasureError("tian_loop_gain: the probe runs give a singular loop")
+    return (2 * cross - a + d) / denominator
+
+
+def real_axis_margin_db(freq, loop):
+    """Smallest -20*log10|T| where T crosses the negative real axis.
+
+    Unlike a gain margin read at the first -180 degree crossing, this takes
+    every crossing of the negative real axis in the sweep, which suits a loop
+    whose phase starts anywhere (a band-pass or parasitic loop). A loop that
+    never crosses it returns math.inf.
+    """
+    freq = np.asarray(freq, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if freq.ndim != 1 or loop.shape != freq.shape or freq.size < 2:
+        raise MeasureError("real_axis_margin_db: freq and loop must be 1-D of one length")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(loop))):
+        raise MeasureError("real_axis_margin_db: data holds NaN or inf")
+    imag = loop.imag
+    margins = []
+    for index in np.nonzero(np.signbit(imag[:-1]) != np.signbit(imag[1:]))[0]:
+        share = imag[index] / (imag[index] - imag[index + 1])
+        point = loop[index] + share * (loop[index + 1] - loop[index])
+        if point.real < 0:
+            margins.append(-20 * math.log10(abs(point.real)))
+    return min(margins) if margins else math.inf

@@ -1,0 +1,112 @@
+"""Figures of the Esscat benches, printed as 'name = value' from the raw files a run wrote."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from . import measure
+from .loopgain import real_axis_margin_db, tian_loop_gain
+from .rawfile import read_plot
+
+RESONANCE_HZ = 40e6
+KICK_TIME_S = 10e-9     # tkick of oscillator.inc
+
+
+def _path(name):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    return os.path.join(folder, name)
+
+
+def _emit(name, value):
+    if not math.isfinite(value):
+        raise measure.MeasureError(f"{name} is {value}, not a finite figure")
+    print(f"{name} = {value:.6g}")
+
+
+# AC
+
+def ac():
+    plot = read_plot(_path("ac.raw"))
+    freq = plot["frequency"]
+    z = plot["v(outp)"] - plot["v(outn)"]
+    _emit("z_10m_dbohm", measure.transimpedance_dbohm(freq, z, 10e6))
+    _emit("bw_mhz", measure.bandwidth_3db(freq, z, reference=10e6) / 1e6)
+    _emit("phase_shift_deg", abs(measure.phase_shift_deg(freq, z, 10e6, 40e6)))
+
+    # X pole as the follower sees it: v(gate)/v(x) = (gm + gmb)/gm + j f/f_X
+    ratio = measure.value_at(freq, plot["v(xdut.xcore.xfol.gp)"] / plot["v(xdut.xcore.xfol.xp)"], 10e6)
+    _emit("fx_mhz", 10.0 / ratio.imag)
+
+
+# STABILITY
+
+LOOPS = {
+    "cap": ("v(ap)", "i(vcap)"),
+    "cm": ("v(vctl)", "i(vcm)"),
+    "feed": ("v(drive)", "i(vfeed)"),
+}
+
+
+def _loop(name):
+    node, branch = LOOPS[name]
+    voltage_run = read_plot(_path(f"{name}_v.raw"))
+    current_run = read_plot(_path(f"{name}_i.raw"))
+    # ngspice gives the probe current from y to x; Tian's formula wants x to y
+    loop = tian_loop_gain(voltage_run[node], -voltage_run[branch],
+                          current_run[node], -current_run[branch])
+    return voltage_run["frequency"], loop
+
+
+def stability():
+    freq, loop = _loop("cap")
+    _emit("pm_loop_deg", measure.phase_margin_deg(freq, loop))
+    _emit("t0_loop_db", measure.value_at(freq, 20 * np.log10(np.abs(loop)), 10e6))
+    freq, loop = _loop("cm")
+    _emit("pm_cm_deg", measure.phase_margin_deg(freq, loop))
+    freq, loop = _loop("feed")
+    _emit("gm_feedthrough_db", real_axis_margin_db(freq, loop))
+    above = freq >= 80e6
+    _emit("t_feedthrough_80m", float(np.max(np.abs(loop[above]))))
+
+
+# OSCILLATOR
+
+def oscillator():
+    settle = read_plot(_path("osc_settle.raw"))
+    kick = read_plot(_path("osc_kick.raw"))
+    time = settle["time"]
+    end = time[-1]
+    window = (end - 40 / RESONANCE_HZ, end)
+    motional = settle["i(vkick)"]
+    final = measure.fundamental_amplitude(time, motional, RESONANCE_HZ, *window)
+    drive = measure.fundamental_amplitude(time, settle["v(drive)"], RESONANCE_HZ, *window)
+    sense = measure.fundamental_amplitude(time, settle["v(sense)"], RESONANCE_HZ, *window)
+    frequency = measure.frequency_from_crossings(time, motional, *window)
+
+    t_kick = KICK_TIME_S
+    cycles = measure.startup_cycles(kick["time"], kick["i(vkick)"], RESONANCE_HZ, t_kick, final)
+    kick_end = measure.envelope(kick["time"], kick["i(vkick)"], RESONANCE_HZ, t_kick)[1][-1]
+
+    _emit("startup_cycles", cycles)
+    _emit("drive_mv", 1e3 * drive)
+    _emit("freq_error_ppm", 1e6 * (frequency / RESONANCE_HZ - 1))
+    _emit("motional_ua", 1e6 * final)
+    _emit("kick_run_end_ua", 1e6 * kick_end)
+    _emit("sense_to_drive", sense / drive)
+
+
+COMMANDS = {"ac": ac, "stability": stability, "oscillator": oscillator}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in COMMANDS:
+        print(f"usage: python3 -m esscat.post {{{'|'.join(COMMANDS)}}}", file=sys.stderr)
+        return 2
+    COMMANDS[argv[1]]()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
