@@ -4,13 +4,27 @@ headroom: V_DS - V_DSsat of every saturated device, idle, range A
 .include benches/tia_fixture.inc
 .control
 op
-let margins = vector(0)
-foreach device xcore.xamp.xm1 xcore.xamp.xmc1 xcore.xfol.xmf1 xcore.xfol.xms1 xcore.xfol.xmc1 xcmfb.xma xcmfb.xmb xcmfb.xmt xcmfb.xmc
-  let vds = @n.xdut.{$device}.nsg13_lv_nmos[vds]
-  let vdss = @n.xdut.{$device}.nsg13_lv_nmos[vdss]
-  let margin = vds - vdss
-  echo "$device: vds $&vds vdsat $&vdss margin $&margin"
+let smallest = 10
+
+* NMOS
+foreach device xcore.xamp.xm1 xcore.xamp.xmc1 xcore.xfol.xmf1 xcore.xfol.xms1 xcore.xfol.xmc1 xcmfb.xmt xcmfb.xma xcmfb.xmb xcmfb.xmc xdrv.xtail_pre xdrv.xtail_out xdrv.xin_p xdrv.xcascode_p xdrv.xout_drive xbias.xm2 xbias.xmr
+  let margin = @n.xdut.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$device}.nsg13_lv_nmos[vdss]
+  echo "$device margin $&margin"
+  if margin < smallest
+    let smallest = margin
+  end
 end
-print v(xdut.xcore.ap) v(xdut.xcore.xfol.xp) v(xdut.xcore.xfol.cp) v(xdut.xcore.xfol.vcas) v(outp) v(xdut.vctl) v(xdut.vicm) v(xdut.vocm)
+
+* PMOS
+foreach device xcmfb.xmpo xbias.xm4 xbias.xmc xbias.xmd xbias.xmv
+  let margin = abs(@n.xdut.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_pmos[vdss])
+  echo "$device margin $&margin"
+  if margin < smallest
+    let smallest = margin
+  end
+end
+
+let margin_mv = 1e3*smallest
+print margin_mv
 .endc
 .end

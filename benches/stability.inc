@@ -8,7 +8,7 @@
 vdd vdd 0 {vdd}
 vrange range_in 0 {range_level*vdd}
 rrange range_in range 1k
-celectrode sense drive_load 1p
+celectrode sense drive_load {electrode}
 coutp outp 0 200f
 coutn outn 0 200f
 

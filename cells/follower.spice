@@ -23,8 +23,8 @@ xmf2 outn gn xn vss sg13_lv_nmos w=200u l=0.13u ng=40 as=39.5p ad=38p ps=225.8u 
 * any conductance at X turns the X swing into an error current that rises as 1/f and bends the
 * phase below 40 MHz. The cascode lifts the sink to about 100 kohm. 100 ohm of degeneration (70 mV)
 * keeps the sink noise near 0.7/R_S while leaving the main device 0.15 V or more.
-xms1 cp vctl sp vss sg13_lv_nmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
-xms2 cn vctl sn vss sg13_lv_nmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
+xms1 cp vctl sp vss sg13_lv_nmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
+xms2 cn vctl sn vss sg13_lv_nmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
 xmc1 xp vcas cp vss sg13_lv_nmos w=240u l=0.3u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u    ; weak inversion, low V_GS
 xmc2 xn vcas cn vss sg13_lv_nmos w=240u l=0.3u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
 xrs1 sp vss vss rppd w=4u l=1.4u
@@ -44,8 +44,8 @@ xc2n xn vss cap_cmim w=63.25u l=63.25u
 
 * RANGE B CAPACITORS
 * C2B is trimmed in simulation so that the range step is 12.0 dB with range A's parasitics.
-xc2bp xp bp cap_cmim w=119u l=119u        ; about 21 pF
-xc2bn xn bn cap_cmim w=119u l=119u
+xc2bp xp bp cap_cmim w=122u l=122u    ; about 22 pF
+xc2bn xn bn cap_cmim w=122u l=122u
 xmb1 bp range vss vss sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u    ; about 8 ohm on, zero well above bw_b
 xmb2 bn range vss vss sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
 

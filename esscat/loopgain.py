@@ -28,6 +28,21 @@ def tian_loop_gain(vx_voltage_run, ix_voltage_run, vx_current_run, ix_current_ru
     return (2 * cross - a + d) / denominator
 
 
+def probe_loop_gain(voltage_run, current_run, node, probe):
+    """Loop gain from the two ngspice runs of a Tian probe, as plots of the raw-file reader.
+
+    node is the driving node x, such as 'v(ap)', and probe the branch of the probe's voltage
+    source, such as 'i(vcap)', written from the driven node to x ('vcap y x ...'). ngspice
+    gives that branch current from y to x, so its sign is turned for tian_loop_gain.
+    """
+    freq = voltage_run["frequency"]
+    if not np.array_equal(freq, current_run["frequency"]):
+        raise MeasureError("probe_loop_gain: the two runs have different frequency sweeps")
+    loop = tian_loop_gain(voltage_run[node], -voltage_run[probe],
+                          current_run[node], -current_run[probe])
+    return freq, loop
+
+
 def real_axis_margin_db(freq, loop):
     """Smallest -20*log10|T| where T crosses the negative real axis.
 

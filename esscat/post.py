@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from . import measure
-from .loopgain import real_axis_margin_db, tian_loop_gain
+from .loopgain import probe_loop_gain, real_axis_margin_db
 from .rawfile import read_plot
 
 RESONANCE_HZ = 40e6
@@ -51,12 +51,8 @@ LOOPS = {
 
 def _loop(name):
     node, branch = LOOPS[name]
-    voltage_run = read_plot(_path(f"{name}_v.raw"))
-    current_run = read_plot(_path(f"{name}_i.raw"))
-    # ngspice gives the probe current from y to x; Tian's formula wants x to y
-    loop = tian_loop_gain(voltage_run[node], -voltage_run[branch],
-                          current_run[node], -current_run[branch])
-    return voltage_run["frequency"], loop
+    return probe_loop_gain(read_plot(_path(f"{name}_v.raw")), read_plot(_path(f"{name}_i.raw")),
+                           node, branch)
 
 
 def stability():
@@ -73,6 +69,15 @@ def stability():
 
 # OSCILLATOR
 
+def _settled(times, amplitudes, what, cycles=20, tolerance=0.02):
+    last = amplitudes[-cycles:].mean()
+    before = amplitudes[-2 * cycles:-cycles].mean()
+    if abs(last / before - 1) > tolerance:
+        raise measure.MeasureError(f"{what}: amplitude still moves by {100 * (last / before - 1):.1f}% "
+                                   f"over the last {cycles} cycles before {times[-1]:g} s")
+    return last
+
+
 def oscillator():
     settle = read_plot(_path("osc_settle.raw"))
     kick = read_plot(_path("osc_kick.raw"))
@@ -80,20 +85,27 @@ def oscillator():
     end = time[-1]
     window = (end - 40 / RESONANCE_HZ, end)
     motional = settle["i(vkick)"]
+
+    # The kick is 1% of the settle run's final amplitude, so that run must have settled,
+    # and the kick run must end at the same amplitude.
+    envelope_final = _settled(*measure.envelope(time, motional, RESONANCE_HZ), "settle run")
+    kick_final = _settled(*measure.envelope(kick["time"], kick["i(vkick)"], RESONANCE_HZ, KICK_TIME_S),
+                          "kick run")
+    if abs(kick_final / envelope_final - 1) > 0.05:
+        raise measure.MeasureError(f"the kick run ends at {kick_final:g} A, the settle run at "
+                                   f"{envelope_final:g} A")
+
     final = measure.fundamental_amplitude(time, motional, RESONANCE_HZ, *window)
     drive = measure.fundamental_amplitude(time, settle["v(drive)"], RESONANCE_HZ, *window)
     sense = measure.fundamental_amplitude(time, settle["v(sense)"], RESONANCE_HZ, *window)
     frequency = measure.frequency_from_crossings(time, motional, *window)
-
-    t_kick = KICK_TIME_S
-    cycles = measure.startup_cycles(kick["time"], kick["i(vkick)"], RESONANCE_HZ, t_kick, final)
-    kick_end = measure.envelope(kick["time"], kick["i(vkick)"], RESONANCE_HZ, t_kick)[1][-1]
+    cycles = measure.startup_cycles(kick["time"], kick["i(vkick)"], RESONANCE_HZ, KICK_TIME_S,
+                                    envelope_final)
 
     _emit("startup_cycles", cycles)
     _emit("drive_mv", 1e3 * drive)
     _emit("freq_error_ppm", 1e6 * (frequency / RESONANCE_HZ - 1))
     _emit("motional_ua", 1e6 * final)
-    _emit("kick_run_end_ua", 1e6 * kick_end)
     _emit("sense_to_drive", sense / drive)
 
 

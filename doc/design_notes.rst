@@ -1,0 +1,72 @@
+Design notes
+============
+
+Each entry is a failure met while the first-cut circuit was brought up, with its cause and the
+fix that went in. Figures come from ``signoff sim`` runs of the named bench on the schematic,
+unless said otherwise.
+
+CMFB error pair without drain room
+----------------------------------
+
+The first CMFB used an NMOS pair with a PMOS diode load and its output straight on the sink
+gates. At ss_hot the headroom bench gave the pair -0.13 V of V_DS - V_DSsat, because vocm is
+0.76 V at 1.08 V and the PMOS diode drops about 0.55 V. Resistor loads freed the pair but then
+the output sat about 0.3 V above the sink-gate level it had to drive, which no pair input level
+fixes over all five corners.
+
+Fix: the pair now works in current mode. Its cm-side current is mirrored into a diode-connected
+sink master (1/15 of a sink, with matched degeneration), so vctl is a V_GS and tracks the sinks.
+The loop gain is only about 3, so the output common mode sits up to 60 mV below 0.7 vdd at
+ff_hot. The headroom bench keeps every device saturated with that error.
+
+A master that also subtracted half of the vocm-side current tripled the loop gain, but its
+slower diode node (the sink gates hang on it) took pm_cm_a at ff_cold from about 90 degrees to
+44 degrees. It was taken out again.
+
+Transimpedance rising as 1/f below 10 MHz
+-----------------------------------------
+
+ac_a showed 78 dBohm at 1 MHz against 66 dBohm at 10 MHz, and the phase moved by up to 15 degrees
+between 10 and 40 MHz at the ff corners. X swings by i/(j w C1), and any conductance g_x from X
+to ground turns that swing into an error current g_x i/(j w C1) that flows through R_D. The kit's
+sg13_lv_nmos has an output resistance of only 2 to 3 kohm at 0.7 mA, even at L = 2 um, so the
+degenerated sink came to about 6 kohm. An ideal current sink in its place gave a flat response.
+
+Fix: cascoded sinks (about 100 kohm). To give the cascode its headroom, the follower gates were
+AC-coupled (4 pF) and biased four fifths of the way from vicm to vdd, which lifts X by 0.1 to
+0.15 V. vicm is an NMOS V_GS, so the gate level tracks the follower's own V_GS over corners.
+
+Low A0 in the core pair
+-----------------------
+
+The loop gain at 10 MHz (stability_a, t0_loop_db) stayed near 4 dB after R_L was raised,
+because the same low output resistance loads R_L. The core pair now has cascodes, biased
+0.4 of the way from vicm to vdd.
+
+Bandwidth short at ss_hot
+-------------------------
+
+bw_a was 264 to 350 MHz at ss_hot with a 160 to 320 um follower at L = 0.2 to 0.3 um. A sweep
+on the ss_hot deck showed that a wider follower loses more to its own gate and drain capacitance
+than it gains in g_m (480 um gave 306 MHz, 320 um 350 MHz, 200 um 392 MHz). A 200 um follower at
+minimum length with an 80 um core pair gave 476 MHz at ss_hot. The minimum length raises the
+follower's V_GS, which the gate bias above absorbs. R_D went down to about 400 ohm and C2 up to
+6 pF (G = 7), which keeps Z and puts more current in the followers.
+
+Range B residual feedthrough loop
+---------------------------------
+
+With the range A driver pole moved down by a switched capacitor, range B still misses two rows.
+At the bcs corners (C_dum 10% low) the residual feedthrough loop has 4.6 to 7.3 dB of gain margin
+(stability_b, gm_feedthrough_db) and it drags the capacitive loop's phase margin to 25 to 36
+degrees. At the wcs corners the same loop subtracts from the response and bw_b falls to 90 MHz
+at ss_hot. The residual is 10% of the motional loop at 40 MHz and grows with frequency, and
+filtering it harder costs phase at 40 MHz. This is still open.
+
+Bench pitfalls
+--------------
+
+- ``meas`` does not work on a noise analysis. noise_a runs a one-point noise analysis at 40 MHz
+  instead.
+- ``pi`` is not defined in ``.param`` expressions. The oscillator bench defines its own constant.
+- ``vp()`` returns radians. A scratch run read it as degrees and hid a 12 degree phase shift.

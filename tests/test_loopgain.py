@@ -1,0 +1,77 @@
+import math
+
+import numpy as np
+import pytest
+
+from esscat.loopgain import probe_loop_gain, real_axis_margin_db, tian_loop_gain
+from esscat.measure import MeasureError, phase_margin_deg
+from esscat.rawfile import read_plot
+from test_spice import CASES, run_ngspice
+
+
+def known_loop(freq):
+    zi = 1 / (1 / 3e3 + 2j * math.pi * freq * 10e-12)
+    return 4 * zi / (zi + 1e3)
+
+
+# TIAN PROBE IN NGSPICE
+
+def test_probe_on_known_loop(tmp_path):
+    deck = (CASES / "tian_loop.sp").read_text()
+    voltage_raw, current_raw = run_ngspice(tmp_path, deck, "tian_loop.sp",
+                                           ["loop_v.raw", "loop_i.raw"])
+    freq, loop = probe_loop_gain(read_plot(voltage_raw), read_plot(current_raw),
+                                 "v(x)", "i(vprobe)")
+    expected = known_loop(freq)
+    assert np.allclose(loop, expected, rtol=1e-6, atol=0)
+    # a turned probe current or a missing factor of 2 lands far from the known loop
+    wrong = tian_loop_gain(read_plot(voltage_raw)["v(x)"], read_plot(voltage_raw)["i(vprobe)"],
+                           read_plot(current_raw)["v(x)"], read_plot(current_raw)["i(vprobe)"])
+    assert not np.allclose(wrong, expected, rtol=0.1)
+
+
+def test_phase_margin_of_known_loop(tmp_path):
+    freq = np.logspace(5, 10, 2001)
+    loop = known_loop(freq)
+    # T = 4 / (1 + 1k/3k + j w 1k 10p), so |T| = 1 where (w 1k 10p)^2 = 16 - (4/3)^2
+    real = 1 + 1e3 / 3e3
+    omega = math.sqrt(16 - real ** 2) / (10e-12 * 1e3)
+    expected = 180 - math.degrees(math.atan2(omega * 10e-12 * 1e3, real))
+    assert phase_margin_deg(freq, loop) == pytest.approx(expected, abs=0.2)
+
+
+# ALGEBRA
+
+def test_tian_on_two_port_solution():
+    # probe quantities of an amplifier -A with output impedance Zo into a load Zi
+    gain, zo, zi = 3.0, 200.0, 800.0 - 300j
+    denominator = gain * zi + zi + zo
+    loop = tian_loop_gain(np.array([(-gain * zi - zo) / denominator]),
+                          np.array([1 / denominator]),
+                          np.array([zi * zo / denominator]),
+                          np.array([zo / denominator]))
+    assert loop[0] == pytest.approx(gain * zi / (zi + zo))
+
+
+def test_tian_rejects_unequal_lengths():
+    with pytest.raises(MeasureError):
+        tian_loop_gain(np.ones(3), np.ones(3), np.ones(2), np.ones(3))
+
+
+# MARGIN ON THE NEGATIVE REAL AXIS
+
+def test_real_axis_margin_picks_the_worst_crossing():
+    freq = np.linspace(1, 4, 4001)
+    # two crossings of the negative real axis, at |T| = 0.25 and 0.5, met in both orders
+    for first, second in ((0.25, 0.5), (0.5, 0.25)):
+        radius = np.where(freq < 2.5, first, second)
+        loop = radius * np.exp(1j * np.pi * freq)
+        assert real_axis_margin_db(freq, loop) == pytest.approx(-20 * math.log10(0.5), abs=0.05)
+
+
+def test_real_axis_margin_ignores_positive_crossings():
+    freq = np.linspace(0.1, 1.4, 131)
+    # radius 0.9 on the negative real axis at freq = 0.5, radius 1.5 on the positive one at 1
+    loop = np.where(freq < 0.75, 0.9, 1.5) * np.exp(2j * np.pi * freq)
+    assert real_axis_margin_db(freq, loop) == pytest.approx(-20 * math.log10(0.9), abs=0.01)
+    assert real_axis_margin_db(freq[:40], loop[:40]) == math.inf
