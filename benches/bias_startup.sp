@@ -3,17 +3,17 @@ bias start-up from a supply ramp
 * CONDUCTING REFERENCE
 vdd_dc supply_dc 0 {vdd}
 xbias_dc cmfb_dc drv_dc vicm_dc vocm_dc supply_dc 0 bias
-xload_cmfb_dc cmfb_dc cmfb_dc 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_cmfb_dc cmfb_dc cmfb_dc 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vsense_dc drv_dc drv_load_dc 0
-xload_drv_dc drv_load_dc drv_load_dc 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xload_drv_dc drv_load_dc drv_load_dc 0 0 sg13_lv_nmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
 
 * RAMPED SUPPLY
 vdd_ramp ramp_source 0 pwl(0 0 1u {vdd})
 rsource ramp_source supply_ramp 10
 xbias_ramp cmfb_ramp drv_ramp vicm_ramp vocm_ramp supply_ramp 0 bias
-xload_cmfb_ramp cmfb_ramp cmfb_ramp 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_cmfb_ramp cmfb_ramp cmfb_ramp 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vsense_ramp drv_ramp drv_load_ramp 0
-xload_drv_ramp drv_load_ramp drv_load_ramp 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xload_drv_ramp drv_load_ramp drv_load_ramp 0 0 sg13_lv_nmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
 
 .option method=gear reltol=1e-4
 

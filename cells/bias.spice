@@ -24,7 +24,7 @@ xmd ibias_drv pb vdd vdd sg13_lv_pmos w=80u l=1u ng=10 as=17.6p ad=15.2p ps=100.
 
 * INPUT COMMON MODE
 xmv vicm pb vdd vdd sg13_lv_pmos w=80u l=1u ng=10 as=17.6p ad=15.2p ps=100.4u pd=83.8u  ; ten units, 50 uA
-xmr vicm vicm vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u  ; 1/10 replica of a core input device
+xmr vicm vicm vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u  ; 1/16 replica of a core input device
 xcv vicm vss cap_cmim w=36.5u l=36.5u  ; 2 pF
 
 * OUTPUT COMMON MODE

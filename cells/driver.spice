@@ -33,9 +33,9 @@ xr_load_p vdd pre_p vss rppd w=1u l=32u b=0 ; matched
 * The small MIM caps are a trim.
 xc_pole_n pre_n vss cap_cmim w=2u l=2u ; trim
 xc_pole_p pre_p vss cap_cmim w=2u l=2u ; trim
-xc_range_n pre_n switch_n cap_cmim w=10u l=10u ; 150 fF, range B pole near 60 MHz
-xc_range_p pre_p switch_p cap_cmim w=10u l=10u ; matched
-xswitch_n switch_n range vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; on-resistance small against the cap at 60 MHz
+xc_range_n pre_n switch_n cap_cmim w=20u l=20u ; 600 fF, range B pole near 28 MHz, low enough for the residual feedthrough loop
+xc_range_p pre_p switch_p cap_cmim w=20u l=20u ; matched
+xswitch_n switch_n range vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; on-resistance small against the cap well above the pole
 xswitch_p switch_p range vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; matched
 
 * OUTPUT PAIR

@@ -53,15 +53,43 @@ minimum length with an 80 um core pair gave 476 MHz at ss_hot. The minimum lengt
 follower's V_GS, which the gate bias above absorbs. R_D went down to about 400 ohm and C2 up to
 6 pF (G = 7), which keeps Z and puts more current in the followers.
 
+Driver gain against its limited amplitude
+-----------------------------------------
+
+Without a cascode the pre-amplifier stopped near a gain of 5, because the input device reaches
+only gm/gds of about 14 at L = 0.13 um. With the cascode, the gain at 40 MHz is about 44 times
+the limited amplitude at 1.08 V, so a gain of 1.5 to 2 puts the drive at about 36 mV (fundamental,
+peak) rather than 25 mV. We kept the gain and took the larger amplitude. The range A pole comes
+mostly from the output-pair gates on the 8.3 kohm loads.
+
+The first level string of the driver, set against an ideal 50 uA bias, left its cascode at
+-109 mV of V_DS - V_DSsat at ff_hot with the constant-gm bias, which gives 77 uA there. The
+string was moved so that both ss_hot and ff_hot keep about 15 to 20 mV.
+
+Bias start-up that cannot be seen failing
+------------------------------------------
+
+With its start-up circuit removed, the beta multiplier still started at every corner from a
+supply ramp, from a DC sweep and from zero initial conditions, because the K = 8 device leaks
+enough at full V_DS to start the loop. So no simulation here shows the zero-current state. The
+start-up circuit stays for silicon. The bias_startup bench compares the ramped block with a
+second instance fed from a DC supply, so a reference that settled at leakage level would fail
+both the settling measure and the project's bias_conducting row.
+
 Range B residual feedthrough loop
 ---------------------------------
 
-With the range A driver pole moved down by a switched capacitor, range B still misses two rows.
-At the bcs corners (C_dum 10% low) the residual feedthrough loop has 4.6 to 7.3 dB of gain margin
-(stability_b, gm_feedthrough_db) and it drags the capacitive loop's phase margin to 25 to 36
-degrees. At the wcs corners the same loop subtracts from the response and bw_b falls to 90 MHz
-at ss_hot. The residual is 10% of the motional loop at 40 MHz and grows with frequency, and
-filtering it harder costs phase at 40 MHz. This is still open.
+With the range B driver pole near 60 MHz, range B missed two locked rows. At the bcs corners
+(C_dum 10% low) the residual feedthrough loop had 4.6 to 7.3 dB of gain margin
+(stability_b, gm_feedthrough_db) and dragged pm_loop_b to 25 to 36 degrees. At the wcs corners
+the same loop subtracted from the response and bw_b fell to 67 to 90 MHz at ss_hot. The residual
+is 10% of the motional loop at 40 MHz for a 4 kohm resonator, and it grows with frequency.
+
+Fix, in part: 600 fF of switched capacitance puts the range B driver pole near 28 MHz. bw_b is
+now 123 MHz at ss_hot and pm_loop_b 73 degrees at ff_hot. The cost is that a 4 kohm resonator
+oscillates in range B only at the ff corners, because the driver lags by about 57 degrees at
+40 MHz and its gain there is near 1. A 300 fF step (pole near 40 MHz) missed bw_b (114 MHz) and
+did not oscillate at tt either. Range B start-up is still open.
 
 Bench pitfalls
 --------------

@@ -1,6 +1,6 @@
-"""Results table of the README, from the values that a signoff run left in build/.
+"""Writes the README's results table from the values that `signoff run` left in build/.
 
-Usage: python3 doc/results.py [build/signoff/esscat/spec/values.csv] > table.md
+Usage: python3 doc/results.py [values.csv]
 """
 
 import csv
@@ -11,22 +11,32 @@ from collections import defaultdict
 sys.path.insert(0, ".")
 from esscat.measure import worst  # noqa: E402
 
-LIMITS = "signoff/esscat.limits.toml"
+CONFIGURATIONS = ("signoff/esscat.limits.toml", "signoff/esscat.toml")
 VIEWS = {"schematic": "schematic", "extracted": "extracted layout", "model": "model"}
 
 
+def rows():
+    for path in CONFIGURATIONS:
+        with open(path, "rb") as handle:
+            yield from tomllib.load(handle).get("spec", [])
+
+
 def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    return " and ".join(parts) + f" {row['unit']}"
+    bounds = [f"at least {row['min']:g}"] if "min" in row else []
+    bounds += [f"at most {row['max']:g}"] if "max" in row else []
+    return " and ".join(bounds) + f" {row['unit']}"
+
+
+def worst_of(values, row):
+    if "min" in row and "max" in row:
+        # the worst of a window is the value nearest either edge
+        centre = 0.5 * (row["min"] + row["max"])
+        where, _ = worst({key: -abs(value - centre) for key, value in values.items()}, "min")
+        return where, values[where]
+    return worst(values, "min" if "min" in row else "max")
 
 
 def main(path):
-    with open(LIMITS, "rb") as handle:
-        rows = tomllib.load(handle)["spec"]
     values = defaultdict(dict)
     views = {}
     with open(path, newline="") as handle:
@@ -34,32 +44,17 @@ def main(path):
             values[record["row"]][record["where"]] = float(record["value"])
             views[record["row"]] = VIEWS.get(record["netlist"], record["netlist"])
 
-    print("| row | limit | tt | worst corner | view |")
+    print("| row | limit | tt | worst | view |")
     print("|---|---|---|---|---|")
-    for row in rows:
+    for row in rows():
         name = row["name"]
         found = values.get(name)
         if not found:
             print(f"| {name} | {limit_text(row)} | not measured | not measured | |")
             continue
-        sense = "min" if "min" in row else "max"
-        corners = {where: value for where, value in found.items() if "sample" not in where}
-        samples = {where: value for where, value in found.items() if "sample" in where}
-        if row.get("samples"):
-            where, value = worst(samples, sense) if "min" not in row or "max" not in row else _two_sided(samples, row)
-            print(f"| {name} | {limit_text(row)} | {len(samples)} samples | {value:.4g} ({where}) | {views[name]} |")
-            continue
-        typical = f"{corners['tt']:.4g}" if "tt" in corners else "not run"
-        where, value = worst(corners, sense) if "min" not in row or "max" not in row else _two_sided(corners, row)
+        where, value = worst_of(found, row)
+        typical = f"{len(found)} samples" if row.get("samples") else f"{found['tt']:.4g}" if "tt" in found else "not run"
         print(f"| {name} | {limit_text(row)} | {typical} | {value:.4g} ({where}) | {views[name]} |")
-
-
-def _two_sided(values, row):
-    # the worst of a window is the value nearest either edge
-    centre = 0.5 * (row["min"] + row["max"])
-    distance = {where: -abs(value - centre) for where, value in values.items()}
-    where, _ = worst(distance, "min")
-    return where, values[where]
 
 
 if __name__ == "__main__":
