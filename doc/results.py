@@ -44,17 +44,18 @@ def main(path):
             values[record["row"]][record["where"]] = float(record["value"])
             views[record["row"]] = VIEWS.get(record["netlist"], record["netlist"])
 
-    print("| row | limit | tt | worst | view |")
-    print("|---|---|---|---|---|")
+    print("| row | limit | tt | worst | view | run |")
+    print("|---|---|---|---|---|---|")
     for row in rows():
         name = row["name"]
+        bench = row["figure"].split(".")[0]
         found = values.get(name)
         if not found:
-            print(f"| {name} | {limit_text(row)} | not measured | not measured | |")
+            print(f"| {name} | {limit_text(row)} | not measured | not measured | | {bench} |")
             continue
         where, value = worst_of(found, row)
         typical = f"{len(found)} samples" if row.get("samples") else f"{found['tt']:.4g}" if "tt" in found else "not run"
-        print(f"| {name} | {limit_text(row)} | {typical} | {value:.4g} ({where}) | {views[name]} |")
+        print(f"| {name} | {limit_text(row)} | {typical} | {value:.4g} ({where}) | {views[name]} | {bench} |")
 
 
 if __name__ == "__main__":

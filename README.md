@@ -42,39 +42,39 @@ item is listed in `signoff/pending`.
 The table below was written by `doc/results.py` from the values of `signoff run
 signoff/esscat.toml` on the circuits of this commit (schematic view, five locked corners, twelve
 mismatch samples at tt for the two mismatch rows). The worst column gives the value nearest the
-limit and where it was met. The two stretch rows gate nothing, and the last five rows are the
-project's own. startup_b and
-oscillation_b have no value because range B does not oscillate with a 4 kohm resonator at tt,
-ss_cold or ss_hot (see `signoff/pending`). No row has been run on an extracted layout yet.
+limit and where it was met, and the run column names the bench. The two stretch rows gate
+nothing, and the last five rows are the project's own. startup_b and oscillation_b have no value
+because range B does not oscillate with a 4 kohm resonator at tt, ss_cold or ss_hot (see
+`signoff/pending`). No row has been run on an extracted layout yet.
 
-| row | limit | tt | worst | view |
-|---|---|---|---|---|
-| z_a | at least 64 and at most 68 dBohm | 65.99 | 65.12 (ff_hot) | schematic |
-| z_a_mismatch | at least 64 and at most 68 dBohm | 12 samples | 66.33 (tt sample 7) | schematic |
-| z_b | at least 76 and at most 80 dBohm | 77.99 | 77.07 (ff_hot) | schematic |
-| z_b_mismatch | at least 76 and at most 80 dBohm | 12 samples | 78.37 (tt sample 7) | schematic |
-| bw_a | at least 400 MHz | 595.4 | 478.1 (ss_hot) | schematic |
-| bw_b | at least 120 MHz | 187.4 | 123.3 (ss_hot) | schematic |
-| phase_a | at most 12 deg | 3.453 | 6.339 (ss_cold) | schematic |
-| noise_a | at most 6 pA/rtHz | 3.189 | 3.777 (ff_hot) | schematic |
-| noise_a_schematic | at most 6 pA/rtHz | 3.189 | 3.777 (ff_hot) | schematic |
-| pm_loop_a | at least 45 deg | 109 | 87.29 (ff_hot) | schematic |
-| pm_loop_b | at least 45 deg | 101.3 | 72.84 (ff_hot) | schematic |
-| pm_cm_a | at least 45 deg | 107.1 | 88.99 (ff_cold) | schematic |
-| pm_cm_b | at least 45 deg | 96.59 | 76.03 (ff_cold) | schematic |
-| startup | at most 400 cycles | 137.4 | 249.1 (ss_cold) | schematic |
-| oscillation | at least 10 mV | 33.82 | 19.39 (ss_cold) | schematic |
-| oscillation_tt | at least -5000 and at most 5000 ppm | -155.7 | -155.7 (tt) | schematic |
-| power | at most 10 mW | 4.667 | 4.667 (tt) | schematic |
-| bias_startup | at most 10 us | 0 | 0.05713 (ss_cold) | schematic |
-| model_bandwidth | at most 15 % | not measured | not measured | |
-| noise_a_stretch | at most 4 pA/rtHz | 3.189 | 3.777 (ff_hot) | schematic |
-| bw_a_stretch | at least 600 MHz | 595.4 | 478.1 (ss_hot) | schematic |
-| bias_conducting | at most 5 % | 0.1388 | 0.1422 (ss_cold) | schematic |
-| bias_reference | at least 16 uA | 50.72 | 32.62 (ss_cold) | schematic |
-| startup_b | at most 400 cycles | not measured | not measured | |
-| oscillation_b | at least 10 mV | not measured | not measured | |
-| headroom | at least 0 mV | 60.48 | 2.671 (ss_hot) | schematic |
+| row | limit | tt | worst | view | run |
+|---|---|---|---|---|---|
+| z_a | at least 64 and at most 68 dBohm | 65.99 | 65.12 (ff_hot) | schematic | ac_a |
+| z_a_mismatch | at least 64 and at most 68 dBohm | 12 samples | 66.33 (tt sample 7) | schematic | ac_a |
+| z_b | at least 76 and at most 80 dBohm | 77.99 | 77.07 (ff_hot) | schematic | ac_b |
+| z_b_mismatch | at least 76 and at most 80 dBohm | 12 samples | 78.37 (tt sample 7) | schematic | ac_b |
+| bw_a | at least 400 MHz | 595.4 | 478.1 (ss_hot) | schematic | ac_a |
+| bw_b | at least 120 MHz | 187.4 | 123.3 (ss_hot) | schematic | ac_b |
+| phase_a | at most 12 deg | 3.453 | 6.339 (ss_cold) | schematic | ac_a |
+| noise_a | at most 6 pA/rtHz | 3.189 | 3.777 (ff_hot) | schematic | noise_a |
+| noise_a_schematic | at most 6 pA/rtHz | 3.189 | 3.777 (ff_hot) | schematic | noise_a_schematic |
+| pm_loop_a | at least 45 deg | 109 | 87.29 (ff_hot) | schematic | stability_a |
+| pm_loop_b | at least 45 deg | 101.3 | 72.84 (ff_hot) | schematic | stability_b |
+| pm_cm_a | at least 45 deg | 107.1 | 88.99 (ff_cold) | schematic | stability_a |
+| pm_cm_b | at least 45 deg | 96.59 | 76.03 (ff_cold) | schematic | stability_b |
+| startup | at most 400 cycles | 137.4 | 249.1 (ss_cold) | schematic | oscillator |
+| oscillation | at least 10 mV | 33.82 | 19.39 (ss_cold) | schematic | oscillator |
+| oscillation_tt | at least -5000 and at most 5000 ppm | -155.7 | -155.7 (tt) | schematic | oscillator |
+| power | at most 10 mW | 4.667 | 4.667 (tt) | schematic | power |
+| bias_startup | at most 10 us | 0 | 0.05713 (ss_cold) | schematic | bias_startup |
+| model_bandwidth | at most 15 % | not measured | not measured | | model |
+| noise_a_stretch | at most 4 pA/rtHz | 3.189 | 3.777 (ff_hot) | schematic | noise_a |
+| bw_a_stretch | at least 600 MHz | 595.4 | 478.1 (ss_hot) | schematic | ac_a |
+| bias_conducting | at most 5 % | 0.1388 | 0.1422 (ss_cold) | schematic | bias_startup |
+| bias_reference | at least 16 uA | 50.72 | 32.62 (ss_cold) | schematic | bias_startup |
+| startup_b | at most 400 cycles | not measured | not measured | | oscillator_b |
+| oscillation_b | at least 10 mV | not measured | not measured | | oscillator_b |
+| headroom | at least 0 mV | 60.48 | 2.671 (ss_hot) | schematic | headroom |
 
 ## Using it
 
