@@ -91,6 +91,14 @@ oscillates in range B only at the ff corners, because the driver lags by about 5
 40 MHz and its gain there is near 1. A 300 fF step (pole near 40 MHz) missed bw_b (114 MHz) and
 did not oscillate at tt either. Range B start-up is still open.
 
+A scratch run (not a committed bench) broke the range B oscillator loop at the drive pin with a
+Tian probe, the 4 kohm resonator in place. At tt the loop gain peaks at 1.73 at series
+resonance, but it is only 0.45 where its phase is zero (39.2 MHz), because the driver and TIA
+lag by about 75 degrees at 40 MHz. At ss_cold the figures are 1.14 and 0.09. A band-pass driver
+centred on 40 MHz would remove most of that lag for the same gain at 120 MHz, which we estimate
+at about twice the usable loop gain. That is still short of 1 at tt, so range B needs a change
+of plan, not a retune.
+
 Bench pitfalls
 --------------
 

@@ -8,9 +8,11 @@ A band-limited limiting driver closes the loop through the resonator, so the who
 oscillates at the resonator's series resonance. It gives 66 dBohm in range A and 78 dBohm in
 range B from 1.08 to 1.32 V and -40 to 125 C.
 
-The circuit is a first cut in transistors (sg13_lv devices, rppd, rhigh and cap_cmim). The
-core is not drawn yet, and the Verilog-A model and the datasheet are not written yet. Every open
-item is listed in `signoff/pending`.
+The circuit is a first cut in transistors (sg13_lv devices, rppd, rhigh and cap_cmim). With
+the resonator in range A it oscillates at every corner. Range B meets its transimpedance,
+bandwidth and stability rows, but it does not yet sustain a 4 kohm resonator at tt, ss_cold or
+ss_hot. The core is not drawn yet, and the Verilog-A model and the datasheet are not written
+yet. Every open item is listed in `signoff/pending`.
 
 ## Block diagram
 
