@@ -1,6 +1,6 @@
 * LOOP PROBES
 * The blocks of esscat and tia_core are placed one by one so that Tian probes can break three loops:
-* the sense-side capacitive loop at the follower gate, the common-mode loop at vctl,
+* the sense-side capacitive loop at the follower input (ap), the common-mode loop at vctl,
 * and the residual feedthrough loop at the drive pin. Wire loads repeat those of tia_core.
 .include cells/core_amp.spice
 .include cells/follower.spice
