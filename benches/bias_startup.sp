@@ -22,7 +22,7 @@ tran 5n 30u 0 10n
 
 * REFERENCE AND ERROR
 * The ibias_drv receiver current stands for the reference. The lowest
-* conducting value is 32.6 uA (ss_cold), so iref_op_ua must be at least 16.
+* conducting value is 32.9 uA (ss_cold), so iref_op_ua must be at least 16.
 let iref_op = i(vsense_dc)[0]
 let error = abs(i(vsense_ramp) / iref_op - 1)
 let last = length(error) - 1

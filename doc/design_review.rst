@@ -119,6 +119,6 @@ Second reading
        measures the ramped instance against its conducting-state current at the same corner.
        A ramped instance that never enters the 2% band makes the measure fail. The project's rows
        bias_conducting (end-of-run error at most 5%, 0.14% worst) and bias_reference (at least
-       16 uA, 32.6 uA at ss_cold) hold the reference to the conducting state. With the start-up
+       16 uA, 32.9 uA at ss_cold) hold the reference to the conducting state. With the start-up
        circuit removed the bias still started at every corner, because of leakage in the kit
        models, so the dead state itself could not be simulated.

@@ -68,12 +68,12 @@ because range B does not oscillate with a 4 kohm resonator at tt, ss_cold or ss_
 | oscillation | at least 10 mV | 33.82 | 19.39 (ss_cold) | schematic | oscillator |
 | oscillation_tt | at least -5000 and at most 5000 ppm | -155.7 | -155.7 (tt) | schematic | oscillator |
 | power | at most 10 mW | 4.667 | 4.667 (tt) | schematic | power |
-| bias_startup | at most 10 us | 0 | 0.05713 (ss_cold) | schematic | bias_startup |
+| bias_startup | at most 10 us | 0 | 0.05582 (ss_cold) | schematic | bias_startup |
 | model_bandwidth | at most 15 % | not measured | not measured | | model |
 | noise_a_stretch | at most 4 pA/rtHz | 3.189 | 3.777 (ff_hot) | schematic | noise_a |
 | bw_a_stretch | at least 600 MHz | 595.4 | 478.1 (ss_hot) | schematic | ac_a |
-| bias_conducting | at most 5 % | 0.1388 | 0.1422 (ss_cold) | schematic | bias_startup |
-| bias_reference | at least 16 uA | 50.72 | 32.62 (ss_cold) | schematic | bias_startup |
+| bias_conducting | at most 5 % | 0.1371 | 0.141 (ss_cold) | schematic | bias_startup |
+| bias_reference | at least 16 uA | 51.17 | 32.9 (ss_cold) | schematic | bias_startup |
 | startup_b | at most 400 cycles | not measured | not measured | | oscillator_b |
 | oscillation_b | at least 10 mV | not measured | not measured | | oscillator_b |
 | headroom | at least 0 mV | 60.48 | 2.671 (ss_hot) | schematic | headroom |
