@@ -33,5 +33,6 @@ write osc_settle.raw i(vkick) v(drive) v(sense)
 let vpulse = 0.01*(ihigh - ilow)/2*lm/kick_area
 alter @vkick[pulse] = [ 0 $&vpulse $&tkick 0.1n 0.1n 1n 1 ]
 tran 0.25n $&stop_kick 0 0.25n
-write osc_kick.raw i(vkick)
+let kick_pulse = v(m3) - v(sense)
+write osc_kick.raw i(vkick) kick_pulse
 .endc

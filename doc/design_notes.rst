@@ -36,12 +36,19 @@ Fix: cascoded sinks (about 100 kohm). To give the cascode its headroom, the foll
 AC-coupled (4 pF) and biased four fifths of the way from vicm to vdd, which lifts X by 0.1 to
 0.15 V. vicm is an NMOS V_GS, so the gate level tracks the follower's own V_GS over corners.
 
+A first gate bias at a fixed 0.78 of vdd did not track the follower's V_GS. The headroom bench
+then showed X at 0.35 V at ss_cold (sink margin near zero) and the follower itself at 22 mV of
+margin at ff_hot, so the divider was moved from vss to vicm.
+
 Low A0 in the core pair
 -----------------------
 
 The loop gain at 10 MHz (stability_a, t0_loop_db) stayed near 4 dB after R_L was raised,
-because the same low output resistance loads R_L. The core pair now has cascodes, biased
-0.4 of the way from vicm to vdd.
+because the same low output resistance loads R_L. The core pair now has cascodes. Their gate,
+first set 0.3 of the way from vicm to vdd, left the main devices at zero margin in the headroom
+bench, which cut their current and made bw_a worse than without cascodes (322 MHz at ss_hot).
+Halfway, once the pair was 80 um wide, put the cascode at ff_hot into triode (-0.17 V of
+margin with R_L at 900 ohm), because the constant-gm current and R_L drop 0.95 V there. The gate now sits 0.4 of the way, which leaves both a few mV at the hot corners.
 
 Bandwidth short at ss_hot
 -------------------------

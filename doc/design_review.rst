@@ -105,8 +105,10 @@ Second reading
    * - C1
      - Range B cannot sustain a 4 kohm resonator, and no bench runs the oscillator in range B.
      - Held. The project's rows startup_b and oscillation_b run the
-       oscillator bench in range B with a 4 kohm resonator at every corner. With the range B
-       driver pole near 60 MHz the loop oscillated at tt, ff_cold and ff_hot, not at ss_cold or
+       oscillator bench in range B with a 4 kohm resonator at every corner. Three driver poles
+       were tried on the schematic: near 60 MHz (150 fF, a full ``signoff run`` of an earlier
+       commit), near 40 MHz (300 fF, ``signoff sim`` on a scratch copy) and near 28 MHz (600 fF,
+       this commit). With the range B driver pole near 60 MHz the loop oscillated at tt, ff_cold and ff_hot, not at ss_cold or
        ss_hot, and the residual loop then cost bw_b (67 to 90 MHz at ss_hot) and pm_loop_b (25 to
        36 degrees at the ff corners). With the pole near 28 MHz both locked rows are met, but the
        4 kohm resonator oscillates only at ff_cold and ff_hot (8,600 to 8,800 ppm low), and a

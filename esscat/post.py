@@ -11,7 +11,6 @@ from .loopgain import probe_loop_gain, real_axis_margin_db
 from .rawfile import read_plot
 
 RESONANCE_HZ = 40e6
-KICK_TIME_S = 10e-9     # tkick of oscillator.inc
 
 
 def _path(name):
@@ -37,6 +36,8 @@ def ac():
 
     # X pole as the follower sees it: v(gate)/v(x) = (gm + gmb)/gm + j f/f_X
     ratio = measure.value_at(freq, plot["v(xdut.xcore.xfol.gp)"] / plot["v(xdut.xcore.xfol.xp)"], 10e6)
+    if not ratio.imag > 0:
+        raise measure.MeasureError(f"v(gate)/v(X) at 10 MHz is {ratio}, with no X-pole lag")
     _emit("fx_mhz", 10.0 / ratio.imag)
 
 
@@ -78,6 +79,15 @@ def _settled(times, amplitudes, what, cycles=20, tolerance=0.02):
     return last
 
 
+def kick_time(time, pulse):
+    """Start of the kick: where the pulse across the kick source first reaches half its peak."""
+    peak = np.max(np.abs(pulse))
+    if not peak > 0:
+        raise measure.MeasureError("the kick run has no kick pulse")
+    index = int(np.argmax(np.abs(pulse) >= 0.5 * peak))
+    return float(time[index])
+
+
 def oscillator():
     settle = read_plot(_path("osc_settle.raw"))
     kick = read_plot(_path("osc_kick.raw"))
@@ -89,7 +99,8 @@ def oscillator():
     # The kick is 1% of the settle run's final amplitude, so that run must have settled,
     # and the kick run must end at the same amplitude.
     envelope_final = _settled(*measure.envelope(time, motional, RESONANCE_HZ), "settle run")
-    kick_final = _settled(*measure.envelope(kick["time"], kick["i(vkick)"], RESONANCE_HZ, KICK_TIME_S),
+    t_kick = kick_time(kick["time"], kick["kick_pulse"])
+    kick_final = _settled(*measure.envelope(kick["time"], kick["i(vkick)"], RESONANCE_HZ, t_kick),
                           "kick run")
     if abs(kick_final / envelope_final - 1) > 0.05:
         raise measure.MeasureError(f"the kick run ends at {kick_final:g} A, the settle run at "
@@ -99,7 +110,7 @@ def oscillator():
     drive = measure.fundamental_amplitude(time, settle["v(drive)"], RESONANCE_HZ, *window)
     sense = measure.fundamental_amplitude(time, settle["v(sense)"], RESONANCE_HZ, *window)
     frequency = measure.frequency_from_crossings(time, motional, *window)
-    cycles = measure.startup_cycles(kick["time"], kick["i(vkick)"], RESONANCE_HZ, KICK_TIME_S,
+    cycles = measure.startup_cycles(kick["time"], kick["i(vkick)"], RESONANCE_HZ, t_kick,
                                     envelope_final)
 
     _emit("startup_cycles", cycles)
