@@ -1,5 +1,5 @@
 headroom: V_DS - V_DSsat of every saturated device, idle, range A
-.param range_level=0
+.param range_level=0 cbench=10n
 .include cells/esscat.spice
 .include benches/tia_fixture.inc
 .control

@@ -1,5 +1,5 @@
 noise_a: input-referred current noise, range A
-.param range_level=0
+.param range_level=0 cbench=10n
 .include cells/esscat.spice
 .include benches/tia_fixture.inc
 .control

@@ -1,5 +1,5 @@
 power: supply power of the whole circuit, idle, range A
-.param range_level=0
+.param range_level=0 cbench=10n
 .include cells/esscat.spice
 .include benches/tia_fixture.inc
 .option method=gear

@@ -1,4 +1,4 @@
-stability_a: capacitive, common-mode and feedthrough loop gains, range B
+stability_b: capacitive, common-mode and feedthrough loop gains, range B
 .param range_level=1 electrode=1p
 .include benches/stability.inc
 .end

@@ -40,6 +40,11 @@ def ac():
         raise measure.MeasureError(f"v(gate)/v(X) at 10 MHz is {ratio}, with no X-pole lag")
     _emit("fx_mhz", 10.0 / ratio.imag)
 
+    loop = read_plot(_path("ac_loop.raw"))
+    z_loop = loop["v(outp)"] - loop["v(outn)"]
+    _emit("bw_in_loop_mhz", measure.bandwidth_3db(loop["frequency"], z_loop, reference=10e6) / 1e6)
+    _emit("phase_in_loop_deg", abs(measure.phase_shift_deg(loop["frequency"], z_loop, 10e6, 40e6)))
+
 
 # STABILITY
 
