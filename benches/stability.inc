@@ -1,6 +1,6 @@
 * LOOP PROBES
 * The blocks of esscat and tia_core are placed one by one so that Tian probes can break three loops:
-* the sense-side capacitive loop at the follower input (ap), the common-mode loop at vctl,
+* the capacitive loop at both follower inputs (ap and an) at once, the common-mode loop at vctl,
 * and the residual feedthrough loop at the drive pin. Wire loads repeat those of tia_core.
 .include cells/core_amp.spice
 .include cells/follower.spice
@@ -13,7 +13,7 @@ coutp outp 0 200f
 coutn outn 0 200f
 
 xamp sense inn ap an vicm vdd 0 core_amp
-xfol ap_load an sense inn outp outn vctl_load range drive_load vicm vdd 0 follower
+xfol ap_load an_load sense inn outp outn vctl_load range drive_load vicm vdd 0 follower
 xload outp outn vdd 0 load
 cwsense sense 0 20f
 cwinn inn 0 20f
@@ -27,8 +27,10 @@ xcmfb outp outn vocm ibias_cmfb vctl vdd 0 cmfb
 xdrv outp outn drive range ibias_drv vdd 0 driver
 xbias ibias_cmfb ibias_drv vicm vocm vdd 0 bias
 
-vcap ap_load ap dc 0 ac 0
-icap 0 ap dc 0 ac 0
+vcap_p ap_load ap dc 0 ac 0
+icap_p 0 ap dc 0 ac 0
+vcap_n an_load an dc 0 ac 0
+icap_n 0 an dc 0 ac 0
 vcm vctl_load vctl dc 0 ac 0
 icm 0 vctl dc 0 ac 0
 vfeed drive_load drive dc 0 ac 0
@@ -36,14 +38,40 @@ ifeed 0 drive dc 0 ac 0
 
 .control
 op
-foreach loop cap cm feed
+
+* CAPACITIVE LOOP
+* Both halves are driven at once, in antiphase for the differential mode and in phase for the
+* common mode, because the driver couples the two halves through C0 and C_dum.
+alter vcap_p acmag=1
+alter vcap_n acmag=1
+alter vcap_n acphase=180
+ac dec 50 1e4 1e10
+write dm_v.raw v(ap) v(an) i(vcap_p) i(vcap_n)
+alter vcap_n acphase=0
+ac dec 50 1e4 1e10
+write cmode_v.raw v(ap) v(an) i(vcap_p) i(vcap_n)
+alter vcap_p acmag=0
+alter vcap_n acmag=0
+alter icap_p acmag=1
+alter icap_n acmag=1
+alter icap_n acphase=180
+ac dec 50 1e4 1e10
+write dm_i.raw v(ap) v(an) i(vcap_p) i(vcap_n)
+alter icap_n acphase=0
+ac dec 50 1e4 1e10
+write cmode_i.raw v(ap) v(an) i(vcap_p) i(vcap_n)
+alter icap_p acmag=0
+alter icap_n acmag=0
+
+* COMMON-MODE AND FEEDTHROUGH LOOPS
+foreach loop cm feed
   alter v$loop acmag=1
   ac dec 50 1e4 1e10
-  write {$loop}_v.raw v(ap) i(vcap) v(vctl) i(vcm) v(drive) i(vfeed)
+  write {$loop}_v.raw v(vctl) i(vcm) v(drive) i(vfeed)
   alter v$loop acmag=0
   alter i$loop acmag=1
   ac dec 50 1e4 1e10
-  write {$loop}_i.raw v(ap) i(vcap) v(vctl) i(vcm) v(drive) i(vfeed)
+  write {$loop}_i.raw v(vctl) i(vcm) v(drive) i(vfeed)
   alter i$loop acmag=0
 end
 .endc

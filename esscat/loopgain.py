@@ -43,6 +43,30 @@ def probe_loop_gain(voltage_run, current_run, node, probe):
     return freq, loop
 
 
+def mode_loop_gain(voltage_run, current_run, nodes, probes, mode):
+    """Loop gain of one mode of a symmetric loop broken on both halves at once.
+
+    nodes are the two driving nodes, such as ('v(ap)', 'v(an)'), and probes the branches of the
+    two probe sources, written as for probe_loop_gain. The runs drive the probes in antiphase for
+    mode 'dm' and in phase for mode 'cm'. The differential mode takes the half-difference of the
+    two halves' voltages and currents and the common mode their half-sum, so that either probe
+    excitation is 1 in its own mode.
+    """
+    if mode not in ("dm", "cm"):
+        raise MeasureError(f"mode_loop_gain: mode is 'dm' or 'cm', not {mode!r}")
+    freq = voltage_run["frequency"]
+    if not np.array_equal(freq, current_run["frequency"]):
+        raise MeasureError("mode_loop_gain: the two runs have different frequency sweeps")
+    sign = -1 if mode == "dm" else 1
+
+    def half(run, pair):
+        return (run[pair[0]] + sign * run[pair[1]]) / 2
+
+    loop = tian_loop_gain(half(voltage_run, nodes), -half(voltage_run, probes),
+                          half(current_run, nodes), -half(current_run, probes))
+    return freq, loop
+
+
 def real_axis_margin_db(freq, loop):
     """Smallest -20*log10|T| where T crosses the negative real axis.
 

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from . import measure
-from .loopgain import probe_loop_gain, real_axis_margin_db
+from .loopgain import mode_loop_gain, probe_loop_gain, real_axis_margin_db
 from .rawfile import read_plot
 
 RESONANCE_HZ = 40e6
@@ -49,10 +49,11 @@ def ac():
 # STABILITY
 
 LOOPS = {
-    "cap": ("v(ap)", "i(vcap)"),
     "cm": ("v(vctl)", "i(vcm)"),
     "feed": ("v(drive)", "i(vfeed)"),
 }
+CAPACITIVE_NODES = ("v(ap)", "v(an)")
+CAPACITIVE_PROBES = ("i(vcap_p)", "i(vcap_n)")
 
 
 def _loop(name):
@@ -61,10 +62,21 @@ def _loop(name):
                            node, branch)
 
 
+def _capacitive_loop(mode):
+    prefix = {"dm": "dm", "cm": "cmode"}[mode]
+    return mode_loop_gain(read_plot(_path(f"{prefix}_v.raw")), read_plot(_path(f"{prefix}_i.raw")),
+                          CAPACITIVE_NODES, CAPACITIVE_PROBES, mode)
+
+
 def stability():
-    freq, loop = _loop("cap")
-    _emit("pm_loop_deg", measure.phase_margin_deg(freq, loop))
-    _emit("t0_loop_db", measure.value_at(freq, 20 * np.log10(np.abs(loop)), 10e6))
+    freq, differential = _capacitive_loop("dm")
+    _, common = _capacitive_loop("cm")
+    pm_dm = measure.phase_margin_deg(freq, differential)
+    pm_cm_mode = measure.phase_margin_deg(freq, common)
+    _emit("pm_loop_deg", min(pm_dm, pm_cm_mode))
+    _emit("pm_loop_dm_deg", pm_dm)
+    _emit("pm_loop_cm_deg", pm_cm_mode)
+    _emit("t0_loop_db", measure.value_at(freq, 20 * np.log10(np.abs(differential)), 10e6))
     freq, loop = _loop("cm")
     _emit("pm_cm_deg", measure.phase_margin_deg(freq, loop))
     freq, loop = _loop("feed")

@@ -3,15 +3,15 @@ import math
 import numpy as np
 import pytest
 
-from esscat.loopgain import probe_loop_gain, real_axis_margin_db, tian_loop_gain
+from esscat.loopgain import mode_loop_gain, probe_loop_gain, real_axis_margin_db, tian_loop_gain
 from esscat.measure import MeasureError, phase_margin_deg
 from esscat.rawfile import read_plot
 from test_spice import CASES, run_ngspice
 
 
-def known_loop(freq):
+def known_loop(freq, gain=4):
     zi = 1 / (1 / 3e3 + 2j * math.pi * freq * 10e-12)
-    return 4 * zi / (zi + 1e3)
+    return gain * zi / (zi + 1e3)
 
 
 # TIAN PROBE IN NGSPICE
@@ -28,6 +28,28 @@ def test_probe_on_known_loop(tmp_path):
     wrong = tian_loop_gain(read_plot(voltage_raw)["v(x)"], read_plot(voltage_raw)["i(vprobe)"],
                            read_plot(current_raw)["v(x)"], read_plot(current_raw)["i(vprobe)"])
     assert not np.allclose(wrong, expected, rtol=0.1)
+
+
+def test_two_sided_probe_separates_the_modes(tmp_path):
+    deck = (CASES / "tian_two_sided.sp").read_text()
+    names = ["dm_v.raw", "dm_i.raw", "cm_v.raw", "cm_i.raw"]
+    runs = dict(zip(names, (read_plot(raw) for raw in
+                            run_ngspice(tmp_path, deck, "tian_two_sided.sp", names))))
+    nodes, probes = ("v(xp)", "v(xn)"), ("i(vprobe_p)", "i(vprobe_n)")
+    freq, differential = mode_loop_gain(runs["dm_v.raw"], runs["dm_i.raw"], nodes, probes, "dm")
+    _, common = mode_loop_gain(runs["cm_v.raw"], runs["cm_i.raw"], nodes, probes, "cm")
+    assert np.allclose(differential, known_loop(freq, 4), rtol=1e-6, atol=0)
+    assert np.allclose(common, known_loop(freq, 2), rtol=1e-6, atol=0)
+    # the common-mode formula on the antiphase runs sees no excitation of its own mode
+    crossed = mode_loop_gain(runs["dm_v.raw"], runs["dm_i.raw"], nodes, probes, "cm")[1]
+    assert not np.allclose(crossed, known_loop(freq, 2), rtol=0.1)
+
+
+def test_mode_loop_gain_refuses_an_unknown_mode():
+    run = {"frequency": np.array([1.0, 2.0]), "v(x)": np.ones(2), "v(y)": np.ones(2),
+           "i(a)": np.ones(2), "i(b)": np.ones(2)}
+    with pytest.raises(MeasureError, match="mode"):
+        mode_loop_gain(run, run, ("v(x)", "v(y)"), ("i(a)", "i(b)"), "both")
 
 
 def test_phase_margin_of_known_loop(tmp_path):
