@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/esscat.toml
 
-.PHONY: setup test pytest signoff oscillator review pending clean
+.PHONY: setup test pytest signoff oscillator review crossings pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -36,6 +36,23 @@ review: setup
 	  $(SIGNOFF) sim $(CONFIG) headroom --corner $$corner | head -1; \
 	  $(SIGNOFF) sim $(CONFIG) ac_a --corner $$corner | head -1; \
 	done
+
+# Each block's shortest bench at the crossings of benches/crossings.toml, six runs at a time.
+# Every log is kept under build/crossings, and summary.txt holds each run's figures and rows.
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply \
+	ss_bcs_cold_low ss_bcs_cold_high ss_bcs_hot_low ss_bcs_hot_high \
+	ff_wcs_cold_low ff_wcs_cold_high ff_wcs_hot_low ff_wcs_hot_high
+CROSSING_BENCHES := ac_a ac_b noise_a stability_a stability_b headroom bias_startup oscillator oscillator_b
+
+crossings: setup
+	rm -rf build/crossings; mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
+	  xargs -P 6 -n 2 sh -c '$(SIGNOFF) sim benches/crossings.toml $$1 --corner $$0 --samples 0 \
+	    --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1; true'
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  grep -E "^$$bench $$corner|^row " build/crossings/$$corner-$$bench.log || \
+	    echo "$$bench $$corner: no result, see build/crossings/$$corner-$$bench.log"; \
+	done; done | tee build/crossings/summary.txt
 
 clean:
 	rm -rf build
