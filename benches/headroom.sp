@@ -7,7 +7,7 @@ op
 let smallest = 10
 
 * NMOS
-foreach device xcore.xamp.xm1 xcore.xamp.xmc1 xcore.xfol.xmf1 xcore.xfol.xms1 xcore.xfol.xmc1 xcmfb.xmt xcmfb.xma xcmfb.xmb xcmfb.xmc xdrv.xtail_pre xdrv.xtail_out xdrv.xin_p xdrv.xcascode_p xdrv.xout_drive xbias.xm2 xbias.xmr
+foreach device xcore.xamp.xm1 xcore.xamp.xm2 xcore.xamp.xmc1 xcore.xamp.xmc2 xcore.xfol.xmf1 xcore.xfol.xmf2 xcore.xfol.xms1 xcore.xfol.xms2 xcore.xfol.xmc1 xcore.xfol.xmc2 xcmfb.xmt xcmfb.xma xcmfb.xmb xcmfb.xmc xdrv.xtail_pre xdrv.xtail_out xdrv.xin_p xdrv.xcascode_p xdrv.xout_drive xbias.xm2 xbias.xmr xbias.xmrc
   let margin = @n.xdut.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$device}.nsg13_lv_nmos[vdss]
   echo "$device margin $&margin"
   if margin < smallest
@@ -16,7 +16,7 @@ foreach device xcore.xamp.xm1 xcore.xamp.xmc1 xcore.xfol.xmf1 xcore.xfol.xms1 xc
 end
 
 * PMOS
-foreach device xcmfb.xmpo xbias.xm4 xbias.xmc xbias.xmd xbias.xmv
+foreach device xcmfb.xmpo xbias.xm4 xbias.xmc xbias.xmd
   let margin = abs(@n.xdut.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_pmos[vdss])
   echo "$device margin $&margin"
   if margin < smallest
