@@ -7,7 +7,7 @@ op
 let smallest = 10
 
 * NMOS
-foreach device xcore.xamp.xm1 xcore.xamp.xm2 xcore.xamp.xmc1 xcore.xamp.xmc2 xcore.xfol.xmf1 xcore.xfol.xmf2 xcore.xfol.xms1 xcore.xfol.xms2 xcore.xfol.xmc1 xcore.xfol.xmc2 xcmfb.xmt xcmfb.xma xcmfb.xmb xcmfb.xmc xdrv.xtail_pre xdrv.xtail_out xdrv.xin_p xdrv.xcascode_p xdrv.xout_drive xbias.xm2 xbias.xmr xbias.xmrc
+foreach device xcore.xamp.xm1 xcore.xamp.xm2 xcore.xamp.xmc1 xcore.xamp.xmc2 xcore.xfol.xmf1 xcore.xfol.xmf2 xcore.xfol.xms1 xcore.xfol.xms2 xcore.xfol.xmc1 xcore.xfol.xmc2 xcmfb.xmt xcmfb.xma xcmfb.xmb xcmfb.xmc xdrv.xtail_pre xdrv.xtail_out xdrv.xin_p xdrv.xcascode_p xdrv.xout_drive xbias.xm2 xbias.xmr
   let margin = @n.xdut.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$device}.nsg13_lv_nmos[vdss]
   echo "$device margin $&margin"
   if margin < smallest

@@ -23,11 +23,8 @@ xmc ibias_cmfb pb vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.1
 xmd ibias_drv pb vdd vdd sg13_lv_pmos w=80u l=1u ng=10 as=17.6p ad=15.2p ps=100.4u pd=83.8u  ; ten units, 50 uA
 
 * INPUT COMMON MODE
-xrv vdd vicm vss rppd w=1u l=148u b=0  ; 38.5 kohm
-xmrc vicm vcasr dr vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.12p ad=1.7p ps=14.12u pd=11.36u  ; low density for drain room at vicm
-xmr dr vicm vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u  ; 1/16 replica of a core input device
-xrcrt vdd vcasr vss rhigh w=0.5u l=30u b=2     ; 3 units, as the core cascode divider
-xrcrb vcasr vicm vss rhigh w=0.5u l=30u b=0    ; 1 unit
+xrv vdd vicm vss rppd w=1u l=121u b=0  ; 31.6 kohm
+xmr vicm vicm vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u  ; 1/16 replica of a core input device
 xcv vicm vss cap_cmim w=36.5u l=36.5u  ; 2 pF
 
 * OUTPUT COMMON MODE

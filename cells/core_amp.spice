@@ -3,16 +3,16 @@
 * INPUT PAIR
 * Pseudo-differential: grounded sources, so the capacitive loop also holds the input common mode.
 * 32 fingers of 2.5 um in moderate inversion, 16 times the vicm replica, so about 0.6 mA each side.
-xm1 dp inp vss vss sg13_lv_nmos w=120u l=0.13u ng=48 as=23.75p ad=22.8p ps=145.8u pd=136.8u    ; 16 replica fingers' width, moderate inversion
-xm2 dn inn vss vss sg13_lv_nmos w=120u l=0.13u ng=48 as=23.75p ad=22.8p ps=145.8u pd=136.8u    ; matched to xm1
+xm1 dp inp vss vss sg13_lv_nmos w=160u l=0.13u ng=64 as=31.55p ad=30.4p ps=194.4u pd=182.4u    ; 16 replica fingers' width, moderate inversion
+xm2 dn inn vss vss sg13_lv_nmos w=160u l=0.13u ng=64 as=31.55p ad=30.4p ps=194.4u pd=182.4u    ; matched to xm1
 
 * CASCODES
 * The kit's NMOS has only 2 to 3 kohm of output resistance at 0.5 mA, which alone would hold A0
 * near 4. The cascodes also keep the Miller capacitance off the sense node.
 xmc1 ap vcasc dp vss sg13_lv_nmos w=50u l=0.13u ng=20 as=10.25p ad=9.5p ps=63.2u pd=57.6u    ; minimum L, low V_GS above dp
 xmc2 an vcasc dn vss sg13_lv_nmos w=50u l=0.13u ng=20 as=10.25p ad=9.5p ps=63.2u pd=57.6u    ; matched to xmc1
-xrct vdd vcasc vss rhigh w=0.5u l=30u b=1     ; 2 units
-xrcb vcasc vicm vss rhigh w=0.5u l=30u b=1    ; 2 units, vcasc = vicm + 0.4 (vdd - vicm)
+xrct vdd vcasc vss rhigh w=0.5u l=120u b=1     ; 2 units
+xrcb vcasc vicm vss rhigh w=0.5u l=120u b=1    ; 2 units, vcasc = vicm + 0.4 (vdd - vicm)
 xccasc vcasc vss cap_cmim w=25.82u l=25.82u   ; 1 pF
 
 * LOAD

@@ -7,10 +7,10 @@
 * bootstrapped gate load keeps 93% of the swing, and the corner with the divider is near 230 kHz.
 xccp ap gp cap_cmim w=51.6u l=51.6u    ; 4 pF
 xccn an gn cap_cmim w=51.6u l=51.6u    ; matched
-xrtp vdd gp vss rhigh w=0.5u l=30u b=1    ; 2 units
-xrbp gp vicm vss rhigh w=0.5u l=30u b=7   ; 8 units
-xrtn vdd gn vss rhigh w=0.5u l=30u b=1    ; matched to xrtp
-xrbn gn vicm vss rhigh w=0.5u l=30u b=7    ; matched to xrbp
+xrtp vdd gp vss rhigh w=0.5u l=120u b=1    ; 2 units
+xrbp gp vicm vss rhigh w=0.5u l=120u b=7   ; 8 units
+xrtn vdd gn vss rhigh w=0.5u l=120u b=1    ; matched to xrtp
+xrbn gn vicm vss rhigh w=0.5u l=120u b=7    ; matched to xrbp
 
 * FOLLOWERS
 * Moderate inversion at minimum length. A wider or longer follower has more gm but loses more
@@ -27,13 +27,13 @@ xms1 cp vctl sp vss sg13_lv_nmos w=336u l=0.35u ng=24 as=67.83p ad=63.84p ps=365
 xms2 cn vctl sn vss sg13_lv_nmos w=336u l=0.35u ng=24 as=67.83p ad=63.84p ps=365.7u pd=345.1u    ; matched to xms1
 xmc1 xp vcas cp vss sg13_lv_nmos w=480u l=0.3u ng=48 as=97.2p ad=91.2p ps=539.4u pd=498.2u    ; weak inversion, low V_GS
 xmc2 xn vcas cn vss sg13_lv_nmos w=480u l=0.3u ng=48 as=97.2p ad=91.2p ps=539.4u pd=498.2u    ; matched to xmc1
-xrs1 sp vss vss rppd w=4u l=1.15u    ; 100 ohm
-xrs2 sn vss vss rppd w=4u l=1.15u    ; matched
+xrs1 sp vss vss rppd w=4u l=0.95u    ; 100 ohm
+xrs2 sn vss vss rppd w=4u l=0.95u    ; matched
 
 * CASCODE BIAS
 * A quarter of the way from vicm to vdd, so it tracks V_GS over corners.
-xrct vdd vcas vss rhigh w=0.5u l=30u b=2    ; 3 units
-xrcb vcas vicm vss rhigh w=0.5u l=30u b=0   ; 1 unit
+xrct vdd vcas vss rhigh w=0.5u l=120u b=3    ; 4 units
+xrcb vcas vicm vss rhigh w=0.5u l=120u b=0   ; 1 unit
 xccas vcas vss cap_cmim w=25.82u l=25.82u   ; 1 pF, holds the cascode gates
 
 * MIM ARRAY
