@@ -23,8 +23,10 @@ xmc ibias_cmfb pb vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.1
 xmd ibias_drv pb vdd vdd sg13_lv_pmos w=80u l=1u ng=10 as=17.6p ad=15.2p ps=100.4u pd=83.8u  ; ten units, 50 uA
 
 * INPUT COMMON MODE
-xrv vdd vicm vss rppd w=1u l=121u b=0  ; 31.6 kohm
-xmr vicm vicm vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u  ; 1/16 replica of a core input device
+* The replica current is (vdd - vicm)/R_V rather than a constant-gm copy, so the core's R_L drop
+* follows the supply. The core pair sits at a lower V_DS and carries about six replica currents.
+xrv vdd vicm vss rppd w=4u l=121u b=0  ; 7.9 kohm, 92 uA at tt
+xmr vicm vicm vss vss sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u  ; 1/8 of a core input device, large so its offset moves the core drop little
 xcv vicm vss cap_cmim w=36.5u l=36.5u  ; 2 pF
 
 * OUTPUT COMMON MODE

@@ -24,6 +24,6 @@ xmpb pb pb vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=4
 * the cm-side current (0.75 mA at balance).
 xmpo vctl pa vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u    ; copies the cm side 1:1
 xmc vctl vctl sc vss sg13_lv_nmos w=22.4u l=0.35u ng=2 as=7.62p ad=4.26p ps=46.16u pd=23.16u    ; L of the sinks, W 1/15 of one
-xrc sc vss vss rppd w=1u l=3.8u    ; 1.5 kohm, 15 times a sink's R_S
+xrc sc vss vss rppd w=1u l=3.8u    ; 1.05 kohm, 15 times a sink's R_S
 
 .ends cmfb

@@ -4,10 +4,10 @@
 * The follower gates are AC-coupled and biased four fifths of the way from vicm to vdd, well above ap,
 * so X sits high enough for the sinks to be deep in saturation at 1.08 V. vicm is an NMOS V_GS, so
 * the gate level tracks the follower's own V_GS over corners. 4 pF against about 0.3 pF of
-* bootstrapped gate load keeps 93% of the swing, and the corner with the divider is near 230 kHz.
+* bootstrapped gate load keeps 93% of the swing, and the corner with the divider is near 60 kHz.
 xccp ap gp cap_cmim w=51.6u l=51.6u    ; 4 pF
 xccn an gn cap_cmim w=51.6u l=51.6u    ; matched
-xrtp vdd gp vss rhigh w=0.5u l=120u b=1    ; 2 units
+xrtp vdd gp vss rhigh w=0.5u l=120u b=1    ; 2 units, long so vicm carries little divider current
 xrbp gp vicm vss rhigh w=0.5u l=120u b=7   ; 8 units
 xrtn vdd gn vss rhigh w=0.5u l=120u b=1    ; matched to xrtp
 xrbn gn vicm vss rhigh w=0.5u l=120u b=7    ; matched to xrbp
@@ -21,18 +21,19 @@ xmf2 outn gn xn vss sg13_lv_nmos w=200u l=0.13u ng=40 as=39.5p ad=38p ps=225.8u 
 * X-NODE SINKS
 * Cascoded, because the kit's NMOS has an output resistance of only 2 to 3 kohm at 0.7 mA, and
 * any conductance at X turns the X swing into an error current that rises as 1/f and bends the
-* phase below 40 MHz. The cascode lifts the sink to about 100 kohm. 100 ohm of degeneration (70 mV)
-* keeps the sink noise near 0.7/R_S while leaving the main device 0.15 V or more.
-xms1 cp vctl sp vss sg13_lv_nmos w=336u l=0.35u ng=24 as=67.83p ad=63.84p ps=365.7u pd=345.1u    ; wide for a low V_DSsat under the cascode
+* phase below 40 MHz. The cascode lifts the sink to about 100 kohm. The stack of follower, cascode,
+* sink and 70 ohm of degeneration (60 mV) is what limits headroom at 1.08 V and 125 C, so both sink
+* devices run near weak inversion, where V_DSsat is smallest.
+xms1 cp vctl sp vss sg13_lv_nmos w=336u l=0.35u ng=24 as=67.83p ad=63.84p ps=365.7u pd=345.1u    ; W/L 960, gate area of the first cut for the CMFB pole
 xms2 cn vctl sn vss sg13_lv_nmos w=336u l=0.35u ng=24 as=67.83p ad=63.84p ps=365.7u pd=345.1u    ; matched to xms1
-xmc1 xp vcas cp vss sg13_lv_nmos w=480u l=0.3u ng=48 as=97.2p ad=91.2p ps=539.4u pd=498.2u    ; weak inversion, low V_GS
+xmc1 xp vcas cp vss sg13_lv_nmos w=480u l=0.3u ng=48 as=97.2p ad=91.2p ps=539.4u pd=498.2u    ; weak inversion, its drain load is small against C2
 xmc2 xn vcas cn vss sg13_lv_nmos w=480u l=0.3u ng=48 as=97.2p ad=91.2p ps=539.4u pd=498.2u    ; matched to xmc1
-xrs1 sp vss vss rppd w=4u l=0.95u    ; 100 ohm
+xrs1 sp vss vss rppd w=4u l=0.95u    ; 70 ohm
 xrs2 sn vss vss rppd w=4u l=0.95u    ; matched
 
 * CASCODE BIAS
-* A quarter of the way from vicm to vdd, so it tracks V_GS over corners.
-xrct vdd vcas vss rhigh w=0.5u l=120u b=3    ; 4 units
+* A fifth of the way from vicm to vdd, so it tracks V_GS over corners.
+xrct vdd vcas vss rhigh w=0.5u l=120u b=3    ; 4 units, balances sink and cascode at ss_hot
 xrcb vcas vicm vss rhigh w=0.5u l=120u b=0   ; 1 unit
 xccas vcas vss cap_cmim w=25.82u l=25.82u   ; 1 pF, holds the cascode gates
 
@@ -73,7 +74,7 @@ xc2n_11 xn vss cap_cmim w=14.855u l=14.855u
 xc2n_12 xn vss cap_cmim w=14.855u l=14.855u
 
 * RANGE B CAPACITORS
-* C2B is 47 units (15.667 pF), set in simulation for a 12.0 dB range step with range A's parasitics.
+* C2B is 46 units (15.333 pF), set in simulation for a 12.0 dB range step with range A's parasitics.
 xc2bp_1 xp bp cap_cmim w=14.855u l=14.855u
 xc2bp_2 xp bp cap_cmim w=14.855u l=14.855u
 xc2bp_3 xp bp cap_cmim w=14.855u l=14.855u
@@ -120,7 +121,6 @@ xc2bp_43 xp bp cap_cmim w=14.855u l=14.855u
 xc2bp_44 xp bp cap_cmim w=14.855u l=14.855u
 xc2bp_45 xp bp cap_cmim w=14.855u l=14.855u
 xc2bp_46 xp bp cap_cmim w=14.855u l=14.855u
-xc2bp_47 xp bp cap_cmim w=14.855u l=14.855u
 xc2bn_1 xn bn cap_cmim w=14.855u l=14.855u
 xc2bn_2 xn bn cap_cmim w=14.855u l=14.855u
 xc2bn_3 xn bn cap_cmim w=14.855u l=14.855u
@@ -167,7 +167,6 @@ xc2bn_43 xn bn cap_cmim w=14.855u l=14.855u
 xc2bn_44 xn bn cap_cmim w=14.855u l=14.855u
 xc2bn_45 xn bn cap_cmim w=14.855u l=14.855u
 xc2bn_46 xn bn cap_cmim w=14.855u l=14.855u
-xc2bn_47 xn bn cap_cmim w=14.855u l=14.855u
 xmb1 bp range vss vss sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u    ; wide, so R_on C2B puts its zero well above bw_b
 xmb2 bn range vss vss sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u    ; matched to xmb1
 

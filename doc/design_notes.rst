@@ -113,3 +113,75 @@ Bench pitfalls
   instead.
 - ``pi`` is not defined in ``.param`` expressions. The oscillator bench defines its own constant.
 - ``vp()`` returns radians. A scratch run read it as degrees and hid a 12 degree phase shift.
+
+Range B bandwidth and the MIM unit
+----------------------------------
+
+bw_b was 121.5 MHz at ss_hot with C1 = 1 pF, against the 145 MHz that the schematic must keep
+before extraction. The closed-loop pole goes as 1/(C1 + C_A), and C_A holds the fixed 1 pF
+electrode, so C1 went to 0.667 pF with C2 and C2B scaled to keep G.
+
+The array now uses a single MIM unit of 14.855 um square (0.3334 pF with its perimeter), which
+also makes C_dum exactly three units. Each capacitor of the array is a parallel group of unit
+instances, so the kit's LVS, which merges parallel MIMs of equal w and l, compares it unit for
+unit with the drawn array.
+
+| capacitor | units per side | value |
+|---|---|---|
+| C1 | 2 | 0.667 pF |
+| C2 | 12 | 4.000 pF |
+| C2B | 46 | 15.33 pF |
+| C_dum | 3 (inn side only) | 1.000 pF |
+
+The runs below are ``signoff sim`` of ac_b at ss_hot on the schematic.
+
+- C2B of 42 units gave 171.7 MHz, but the range step was only 11.3 dB (z_b 77.30 dBohm at tt).
+- 47 units gave a 12.05 dB step and 157 MHz, with the first-cut core bias.
+- With the supply-tracking core bias below, the core runs at less current at ss_hot, and bw_b
+  fell to 144.2 MHz. 46 units (step 11.9 dB, z_b 77.83 dBohm at tt) gave 146.7 MHz, and
+  138.7 to 153.5 MHz over the 12 mismatch samples.
+
+Core drops that did not follow the supply
+-----------------------------------------
+
+With the constant-gm replica current, the core drop R_L I_D was 0.95 V at ff_hot and stayed
+there at 1.08 V, so the input device reached -25 mV of V_DS - V_DSsat at ff, 125 C, 1.08 V
+(headroom bench). The vicm replica is now fed from vdd through an rppd R_V, so the core current
+goes as (vdd - vicm)/R_V and its drop as R_L/R_V, which no resistor corner moves.
+
+- A 5 um diode replica fed this way gave a core-to-replica ratio of 11 (ss_cold) to 15 (ff_hot),
+  because the core device sits at a V_DS of 0.2 to 0.3 V and the diode at vicm. About a third of
+  the replica current also came from the rhigh dividers that end on vicm, whose sheet resistance
+  spreads by 25% and falls 23% when hot.
+- A cascoded replica held the ratio within 4% at every corner. It needs vicm of at least two
+  V_DSsat plus 80 mV, and vicm is only 0.39 V at ff_hot, so its cascode reached -12 mV. It was
+  taken out again.
+- The diode replica stays, with every divider ending on vicm made four times longer. The input
+  pair went from 80 um to 160 um, which lowers V_DSsat and raises g_m/I_D, and so A0. The
+  core cascode gate moved to halfway from vicm to vdd.
+- In the ff_hot mismatch samples, a 5 um replica moved both core drops by about 45 mV and put
+  the core cascodes at -18 mV. The replica is now 20 um (92 uA at tt), and the worst core or
+  follower device over the 12 samples at ss_hot and ff_hot is 25 mV.
+
+The A0 spread that follows shows in the corner spread of z_a, 65.2 to 66.4 dBohm, and 64.45 dBohm
+at ff, 125 C, 1.08 V.
+
+Follower stack at 1.08 V and 125 C
+----------------------------------
+
+The X-node stack (follower, sink cascode, sink and degeneration) still misses the 40 mV rule at
+ss_hot and at ff, 125 C, 1.08 V. At 1.08 V and 125 C it has 0.73 V below outp for three
+V_DSsat of 0.16 to 0.18 V, 60 mV of degeneration and 120 mV of margin. X is also 60 mV lower at
+ss_hot than at ff_hot, because the follower gate takes only a fifth of the threshold shift
+through vicm, and the CMFB leaves outp 36 mV lower at ff_hot than at ss_hot. Three attempts are
+recorded (headroom bench, schematic):
+
+| attempt | ss_hot | ff_hot, 1.08 V |
+|---|---|---|
+| first cut: 240 um sinks, 100 ohm, cascode gate a quarter up from vicm | cascode 2.7 mV, sink 20 mV | sink 24 mV, follower 31 mV |
+| sinks at twice the W/L for the same gate area, cascode 480 um, 85 ohm | cascode -4 mV, sink 64 mV | cascode 29 mV, follower 38 mV |
+| cascode gate a fifth up from vicm, 70 ohm | sink 32 mV, cascode 36 mV | sink 29 mV, follower 43 mV |
+
+Every device of the stack stays saturated in the 12 mismatch samples at ss_hot and ff_hot
+(25.8 mV worst). The next lever is a CMFB tail current that follows 0.3 vdd/R_D, which would
+take out most of the 25 mV common-mode error at ff_hot, so the follower gate could be raised.
