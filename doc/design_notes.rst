@@ -126,12 +126,14 @@ also makes C_dum exactly three units. Each capacitor of the array is a parallel 
 instances, so the kit's LVS, which merges parallel MIMs of equal w and l, compares it unit for
 unit with the drawn array.
 
-| capacitor | units per side | value |
-|---|---|---|
-| C1 | 2 | 0.667 pF |
-| C2 | 12 | 4.000 pF |
-| C2B | 46 | 15.33 pF |
-| C_dum | 3 (inn side only) | 1.000 pF |
+=========  ==================  ========
+capacitor  units per side      value
+=========  ==================  ========
+C1         2                   0.667 pF
+C2         12                  4.000 pF
+C2B        46                  15.33 pF
+C_dum      3 (inn side only)   1.000 pF
+=========  ==================  ========
 
 The runs below are ``signoff sim`` of ac_b at ss_hot on the schematic.
 
@@ -176,11 +178,21 @@ ss_hot than at ff_hot, because the follower gate takes only a fifth of the thres
 through vicm, and the CMFB leaves outp 36 mV lower at ff_hot than at ss_hot. Three attempts are
 recorded (headroom bench, schematic):
 
-| attempt | ss_hot | ff_hot, 1.08 V |
-|---|---|---|
-| first cut: 240 um sinks, 100 ohm, cascode gate a quarter up from vicm | cascode 2.7 mV, sink 20 mV | sink 24 mV, follower 31 mV |
-| sinks at twice the W/L for the same gate area, cascode 480 um, 85 ohm | cascode -4 mV, sink 64 mV | cascode 29 mV, follower 38 mV |
-| cascode gate a fifth up from vicm, 70 ohm | sink 32 mV, cascode 36 mV | sink 29 mV, follower 43 mV |
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - ss_hot
+     - ff_hot, 1.08 V
+   * - first cut: 240 um sinks, 100 ohm, cascode gate a quarter up from vicm
+     - cascode 2.7 mV, sink 20 mV
+     - sink 24 mV, follower 31 mV
+   * - sinks at twice the W/L for the same gate area, cascode 480 um, 85 ohm
+     - cascode -4 mV, sink 64 mV
+     - cascode 29 mV, follower 38 mV
+   * - cascode gate a fifth up from vicm, 70 ohm
+     - sink 32 mV, cascode 36 mV
+     - sink 29 mV, follower 43 mV
 
 Every device of the stack stays saturated in the 12 mismatch samples at ss_hot and ff_hot
 (25.8 mV worst). The next lever is a CMFB tail current that follows 0.3 vdd/R_D, which would
