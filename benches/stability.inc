@@ -1,7 +1,9 @@
 * LOOP PROBES
 * The blocks of esscat and tia_core are placed one by one so that Tian probes can break three loops:
 * the capacitive loop at both follower inputs (ap and an) at once, the common-mode loop at vctl,
-* and the residual feedthrough loop at the drive pin. Wire loads repeat those of tia_core.
+* and the residual feedthrough loop at the drive pin. The probes break nets inside the drawn core,
+* so this bench runs on the core's schematic, with wire-load estimates on the nets it can reach
+* in place of its layout. The X nodes carry at least 4 pF of C2, so their 60 fF estimate is left out.
 .include cells/core_amp.spice
 .include cells/follower.spice
 .include cells/load.spice

@@ -176,9 +176,4 @@ xcdum_1 drive inn cap_cmim w=14.855u l=14.855u
 xcdum_2 drive inn cap_cmim w=14.855u l=14.855u
 xcdum_3 drive inn cap_cmim w=14.855u l=14.855u
 
-* WIRE LOADS
-* Estimates until the core is drawn: X-node routing plus MIM bottom-plate share.
-cwxp xp vss 60f
-cwxn xn vss 60f
-
 .ends follower

@@ -17,10 +17,11 @@ def netlist_lines(path, renames):
 
 def test_stability_bench_repeats_the_core_and_top_level_wiring():
     # The stability bench places the blocks one by one to insert its probes. Apart from the
-    # probe nodes it must hold exactly the instances and wire loads of tia_core and esscat.
+    # probe nodes and its wire-load estimates it must hold exactly the instances of tia_core
+    # and esscat.
     bench = netlist_lines("benches/stability.inc", {"ap_load": "ap", "an_load": "an", "vctl_load": "vctl"})
     core = netlist_lines("cells/tia_core.spice", {"vss": "0", "drive": "drive_load"})
     top = {line for line in netlist_lines("cells/esscat.spice", {"vss": "0"})
            if not line.startswith("xcore")}
-    bench = {line for line in bench if not line.startswith(("coutp", "coutn"))}
+    bench = {line for line in bench if not line.startswith(("coutp", "coutn", "cw"))}
     assert bench == core | top
