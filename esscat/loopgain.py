@@ -65,3 +65,28 @@ def real_axis_margin_db(freq, loop):
         if point.real < 0:
             margins.append(-20 * math.log10(abs(point.real)))
     return min(margins) if margins else math.inf
+
+
+def zero_phase_gain(freq, gain, near):
+    """(frequency, |L|) where the loop gain L (oscillation at L = 1) has zero phase.
+
+    Only the crossings of the positive real axis count. Of those, the one nearest to `near`
+    is taken, interpolated linearly between the two samples around it.
+    """
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if freq.ndim != 1 or gain.shape != freq.shape or freq.size < 2:
+        raise MeasureError("zero_phase_gain: freq and gain must be 1-D of one length")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain))):
+        raise MeasureError("zero_phase_gain: data holds NaN or inf")
+    imag = gain.imag
+    crossings = []
+    for index in np.nonzero(np.signbit(imag[:-1]) != np.signbit(imag[1:]))[0]:
+        share = imag[index] / (imag[index] - imag[index + 1])
+        point = gain[index] + share * (gain[index + 1] - gain[index])
+        if point.real > 0:
+            crossings.append((freq[index] + share * (freq[index + 1] - freq[index]), point.real))
+    if not crossings:
+        raise MeasureError(f"zero_phase_gain: the loop never has zero phase between "
+                           f"{freq[0]:g} and {freq[-1]:g} Hz")
+    return min(crossings, key=lambda crossing: abs(crossing[0] - near))

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from . import measure
-from .loopgain import probe_loop_gain, real_axis_margin_db
+from .loopgain import probe_loop_gain, real_axis_margin_db, zero_phase_gain
 from .rawfile import read_plot
 
 RESONANCE_HZ = 40e6
@@ -93,7 +93,60 @@ def kick_time(time, pulse):
     return float(time[index])
 
 
+def smallest_margin(plot, start, stop):
+    """Smallest value of every margin_* trace of a transient plot between start and stop."""
+    time = plot["time"]
+    names = [name for name in plot.names if name.lower().startswith("margin_")]
+    if not names:
+        raise measure.MeasureError("the swing plot holds no margin_* traces")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError(f"fewer than two samples between {start:g} and {stop:g} s")
+    return min(float(np.min(plot[name][inside])) for name in names)
+
+
+def _resonator_loop(prefix):
+    # closed loop 1/(1+T) from the probe, oscillation where L = -T reaches 1 at zero phase
+    freq, loop = probe_loop_gain(read_plot(_path(f"{prefix}_v.raw")),
+                                 read_plot(_path(f"{prefix}_i.raw")), "v(drive)", "i(vprobe)")
+    return freq, -loop
+
+
+def motional_loop(loop, feedthrough):
+    """Loop gain of the motional branch with the feedthrough loop closed around it.
+
+    loop is the probe's loop gain with the resonator in place and feedthrough the same with the
+    motional branch open. The drive pin's C0 lies on the far side of the probe but C_dum does not,
+    so only this form shows their cancellation. Both oscillate at the same frequency.
+    """
+    loop = np.asarray(loop, dtype=complex)
+    feedthrough = np.asarray(feedthrough, dtype=complex)
+    if loop.shape != feedthrough.shape:
+        raise measure.MeasureError("motional_loop: the two loop gains differ in length")
+    if np.any(feedthrough == 1):
+        raise measure.MeasureError("motional_loop: the feedthrough loop alone reaches 1")
+    return (loop - feedthrough) / (1 - feedthrough)
+
+
+def oscillator_loop():
+    freq, loop = _resonator_loop("probe")
+    open_freq, feedthrough = _resonator_loop("probe_open")
+    if not np.array_equal(freq, open_freq):
+        raise measure.MeasureError("the two probe pairs have different frequency sweeps")
+    motional = motional_loop(loop, feedthrough)
+    frequency, gain = zero_phase_gain(freq, motional, RESONANCE_HZ)
+
+    # The motional branch is real at series resonance, so the loop's phase there is that of
+    # the TIA and driver.
+    series = measure.value_at(freq, motional, RESONANCE_HZ)
+    _emit("loop_zero_phase_gain", gain)
+    _emit("loop_zero_phase_mhz", frequency / 1e6)
+    _emit("loop_phase_40m_deg", math.degrees(np.angle(series)))
+    _emit("loop_series_gain", abs(series))
+
+
 def oscillator():
+    oscillator_loop()
     settle = read_plot(_path("osc_settle.raw"))
     kick = read_plot(_path("osc_kick.raw"))
     time = settle["time"]
@@ -123,6 +176,7 @@ def oscillator():
     _emit("freq_error_ppm", 1e6 * (frequency / RESONANCE_HZ - 1))
     _emit("motional_ua", 1e6 * final)
     _emit("sense_to_drive", sense / drive)
+    _emit("swing_margin_mv", 1e3 * smallest_margin(read_plot(_path("osc_swing.raw")), *window))
 
 
 COMMANDS = {"ac": ac, "stability": stability, "oscillator": oscillator}

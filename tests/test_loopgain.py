@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from esscat.loopgain import probe_loop_gain, real_axis_margin_db, tian_loop_gain
+from esscat.loopgain import probe_loop_gain, real_axis_margin_db, tian_loop_gain, zero_phase_gain
 from esscat.measure import MeasureError, phase_margin_deg
 from esscat.rawfile import read_plot
 from test_spice import CASES, run_ngspice
@@ -75,3 +75,41 @@ def test_real_axis_margin_ignores_positive_crossings():
     loop = np.where(freq < 0.75, 0.9, 1.5) * np.exp(2j * np.pi * freq)
     assert real_axis_margin_db(freq, loop) == pytest.approx(-20 * math.log10(0.9), abs=0.01)
     assert real_axis_margin_db(freq[:40], loop[:40]) == math.inf
+
+
+# ZERO-PHASE GAIN
+
+def resonator_loop(freq, gain, lag_deg):
+    # amplifier of fixed gain and lag into a 40 MHz, Q 100 series branch of 1 kohm
+    resistance, q, f0 = 1e3, 100, 40e6
+    omega = 2 * np.pi * freq
+    inductance = q * resistance / (2 * np.pi * f0)
+    capacitance = 1 / (2 * np.pi * f0 * q * resistance)
+    branch = resistance + 1j * omega * inductance + 1 / (1j * omega * capacitance)
+    return gain * resistance * np.exp(-1j * np.radians(lag_deg)) / branch
+
+
+@pytest.mark.parametrize("lag_deg", [20.0, -20.0])
+def test_zero_phase_gain_of_a_lagging_or_leading_loop(lag_deg):
+    freq = np.linspace(39e6, 41e6, 2001)
+    frequency, gain = zero_phase_gain(freq, resonator_loop(freq, 2.0, lag_deg), 40e6)
+    # the branch must lead by the amplifier's lag, which costs cos(lag) of the gain
+    assert gain == pytest.approx(2.0 * math.cos(math.radians(lag_deg)), rel=1e-3)
+    shift = math.tan(math.radians(lag_deg)) / (2 * 100)
+    assert frequency == pytest.approx(40e6 * (1 - shift), rel=2e-5)
+
+
+def test_zero_phase_gain_takes_the_crossing_nearest_the_resonance():
+    freq = np.linspace(1, 100, 9901)
+    # positive real axis at freq 20 (|L| 0.5) and 60 (|L| 3), both from either side
+    loop = np.where(freq < 40, 0.5, 3.0) * np.exp(2j * np.pi * (freq - 20) / 40)
+    assert zero_phase_gain(freq, loop, 25)[1] == pytest.approx(0.5, rel=1e-3)
+    assert zero_phase_gain(freq, loop, 55)[1] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_zero_phase_gain_refuses_a_loop_without_zero_phase():
+    freq = np.linspace(39e6, 41e6, 11)
+    with pytest.raises(MeasureError, match="never has zero phase"):
+        zero_phase_gain(freq, np.full(11, -1.0 + 0.1j), 40e6)
+    with pytest.raises(MeasureError):
+        zero_phase_gain(freq, np.full(10, 1.0 + 0j), 40e6)
