@@ -7,7 +7,7 @@ op
 let smallest = 10
 
 * NMOS
-foreach device xcore.xamp.xm1 xcore.xamp.xmc1 xcore.xfol.xmf1 xcore.xfol.xms1 xcore.xfol.xmc1 xcmfb.xmt xcmfb.xma xcmfb.xmb xcmfb.xmc xdrv.xtail_pre xdrv.xtail_out xdrv.xin_p xdrv.xcascode_p xdrv.xout_drive xbias.xm2 xbias.xmr
+foreach device xcore.xamp.xm1 xcore.xamp.xmc1 xcore.xfol.xmf1 xcore.xfol.xms1 xcore.xfol.xmc1 xcmfb.xmt xcmfb.xma xcmfb.xmb xcmfb.xmc xdrv.xtail_pre xdrv.xtail_out xdrv.xin_p xdrv.xin_n xdrv.xcascode_p xdrv.xcascode_n xdrv.xout_drive xdrv.xout_dummy xbias.xm2 xbias.xmr
   let margin = @n.xdut.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$device}.nsg13_lv_nmos[vdss]
   echo "$device margin $&margin"
   if margin < smallest
