@@ -1,0 +1,149 @@
+"""Behavioural study of the oscillator loop per corner, from the measured TIA responses.
+
+Usage: python3 doc/driver_study.py [RUNS]
+
+RUNS holds the ac_a and ac_b runs of `signoff sim` as RUNS/ac_a/CORNER/ac.raw and
+RUNS/ac_b/CORNER/ac.raw (default build/study/spec).
+"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from esscat.loopgain import real_axis_margin_db, zero_phase_gain  # noqa: E402
+from esscat.rawfile import read_plot  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+F0 = 40e6
+Q = 100
+C0 = 1e-12
+RESONATOR_OHM = {"a": 1e3, "b": 4e3}
+
+# rppd sheet and MIM density of each corner's sections, rppd at +170 ppm/K from 27 C
+SHEET = {"typ": 1.0, "wcs": 286 / 260, "bcs": 234 / 260}
+MIM = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
+CORNER = {
+    "tt": ("typ", 27),
+    "ss_cold": ("wcs", -40),
+    "ss_hot": ("wcs", 125),
+    "ff_cold": ("bcs", -40),
+    "ff_hot": ("bcs", 125),
+}
+
+# C_dum against the fixed 1 pF electrode: 10% low at the fast corners, 10% high at the slow ones
+RESIDUAL = {"tt": 0.0, "ss_cold": -0.1, "ss_hot": -0.1, "ff_cold": 0.1, "ff_hot": 0.1}
+
+# DRIVER SHAPINGS
+# Corner frequencies in Hz at typical, in-band gain from TIA output to drive pin, and the number
+# of high-pass poles. Every corner of the band-pass is an rppd-MIM product. The output pole is
+# the drive load on its rppd.
+SHAPINGS = {
+    "first cut, low-pass at 28 MHz": {"b": dict(gain=1.6, high_pass=3e6, low_pass=28e6)},
+    "as range A, low-pass at 300 MHz": {"b": dict(gain=1.6, high_pass=3e6, low_pass=300e6)},
+    "high-pass at 23 MHz, low-pass at 69 MHz": {"b": dict(gain=1.6, high_pass=23e6, low_pass=69e6)},
+    "high-pass at 42.5 MHz, low-pass at 55 MHz": {"b": dict(gain=1.87, high_pass=42.5e6, low_pass=55e6)},
+    "chosen": {
+        "a": dict(gain=1.25, high_pass=3e6, low_pass=300e6),
+        "b": dict(gain=2.3, high_pass=25e6, low_pass=40e6, high_pass_order=2),
+    },
+}
+OUTPUT_POLE = 450e6
+
+# Driver gain at 40 MHz against typical, as a g_m R driver without degeneration gave it on the
+# oscillator probe (range B, constant-gm bias).
+GM_R_SPREAD = {"tt": 1.0, "ss_cold": 0.888, "ss_hot": 0.745, "ff_cold": 1.224, "ff_hot": 0.949}
+
+
+def rc_scale(corner):
+    section, temp = CORNER[corner]
+    return SHEET[section] * (1 + 170e-6 * (temp - 27)) * MIM[section]
+
+
+def driver(freq, corner, gain, high_pass, low_pass, high_pass_order=1, spread=None):
+    scale = rc_scale(corner)
+    s = 1j * freq
+    shaping = ((s / (high_pass / scale)) / (1 + s / (high_pass / scale))) ** high_pass_order
+    shaping = shaping / (1 + s / (low_pass / scale)) / (1 + s / (OUTPUT_POLE / scale))
+    return gain * (spread[corner] if spread else 1.0) * shaping
+
+
+def motional_admittance(freq, resistance):
+    inductance = Q * resistance / (2 * math.pi * F0)
+    capacitance = 1 / (2 * math.pi * F0 * Q * resistance)
+    omega = 2 * math.pi * freq
+    return 1 / (resistance + 1j * omega * inductance + 1 / (1j * omega * capacitance))
+
+
+def tia(runs, bench, corner, widen=1.0):
+    """Measured transimpedance, with its lag optionally cut as if the poles were widen times higher."""
+    plot = read_plot(Path(runs) / bench / corner / "ac.raw")
+    freq = plot["frequency"]
+    z = plot["v(outp)"] - plot["v(outn)"]
+    if widen != 1.0:
+        phase = np.unwrap(np.angle(z))
+        z = np.abs(z) * np.exp(1j * phase / widen)
+    return freq, z
+
+
+def loop_figures(freq, z, drive, resistance, residual):
+    """Zero-phase gain and 40 MHz phase of the motional loop, and the residual loop's margin."""
+    forward = z * drive
+    feedthrough = forward * 2j * math.pi * freq * residual * C0
+    margin = real_axis_margin_db(freq, -feedthrough) if residual else math.inf
+
+    # the resonator is far narrower than the ac sweep's steps, so only the smooth part is
+    # interpolated
+    fine = np.linspace(0.9 * F0, 1.1 * F0, 8001)
+    log_freq = np.log10(freq)
+    magnitude = np.interp(np.log10(fine), log_freq, np.abs(forward))
+    phase = np.interp(np.log10(fine), log_freq, np.unwrap(np.angle(forward)))
+    forward_fine = magnitude * np.exp(1j * phase)
+    feedthrough_fine = forward_fine * 2j * math.pi * fine * residual * C0
+    motional = forward_fine * motional_admittance(fine, resistance) / (1 - feedthrough_fine)
+    try:
+        _, gain = zero_phase_gain(fine, motional, F0)
+    except ValueError:
+        gain = math.nan
+    phase_40m = math.degrees(np.angle(forward_fine[np.argmin(np.abs(fine - F0))]))
+    return gain, phase_40m, margin
+
+
+def study(runs, name, shaping, widen=1.0, spread=None):
+    print(f"\n{name}" + (f", TIA lag cut by {widen:g}" if widen != 1.0 else "")
+          + (", driver gain spread as g_m R" if spread else ""))
+    print(f"{'range':6}{'corner':10}{'zero-phase gain':>17}{'phase at 40 MHz':>17}"
+          f"{'residual':>10}{'margin dB':>11}")
+    for range_name, parameters in shaping.items():
+        gains = []
+        for corner in CORNERS:
+            freq, z = tia(runs, f"ac_{range_name}", corner, widen)
+            # positive feedback through the motional branch: the loop sign makes forward real
+            # and positive in band
+            z = z * np.sign(z[np.argmin(np.abs(freq - 10e6))].real)
+            drive = driver(freq, corner, spread=spread, **parameters)
+            residual = RESIDUAL[corner]
+            gain, phase, margin = loop_figures(freq, z, drive, RESONATOR_OHM[range_name], residual)
+            gains.append(gain)
+            print(f"{range_name.upper():6}{corner:10}{gain:17.2f}{phase:17.1f}"
+                  f"{100 * residual:+9.0f}%{margin:11.1f}")
+        finite = [gain for gain in gains if math.isfinite(gain) and gain > 0]
+        if len(finite) == len(gains):
+            print(f"{range_name.upper():6}{'spread':10}{max(finite) / min(finite):17.2f}")
+
+
+def main(argv):
+    runs = Path(argv[1]) if len(argv) > 1 else Path("build/study/spec")
+    print("Generated by doc/driver_study.py from the ac_a and ac_b runs in", runs)
+    print("Driver output pole at typical:", f"{OUTPUT_POLE / 1e6:g} MHz")
+    for name, shaping in SHAPINGS.items():
+        study(runs, name, shaping)
+    study(runs, "chosen", SHAPINGS["chosen"], widen=1.2)
+    study(runs, "chosen", SHAPINGS["chosen"], spread=GM_R_SPREAD)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
