@@ -106,6 +106,46 @@ centred on 40 MHz would remove most of that lag for the same gain at 120 MHz, wh
 at about twice the usable loop gain. That is still short of 1 at tt, so range B needs a change
 of plan, not a retune.
 
+Range B driver shaping and gain spread
+--------------------------------------
+
+The oscillator benches now break the loop at the drive pin with a Tian probe, the resonator in
+place, and print the zero-phase loop gain and the phase of TIA and driver at 40 MHz. C_dum lies
+on the driver side of the break and C0 on the resonator side, so the probe's loop gain alone
+does not show their cancellation. The figures come from the motional loop with the feedthrough
+loop closed, (L - L_ft)/(1 - L_ft), where L_ft is the probe's loop gain with the motional branch
+open. This reproduces the earlier scratch probe (0.43 at 39.19 MHz at tt, against 0.45).
+
+The behavioural study (doc/driver_study.py, output in doc/driver_study.txt) takes the measured
+TIA responses and finds that a first-order high-pass at 23 MHz with a low-pass at 69 MHz lags
+36 to 41 degrees at the ss corners with the present TIA, because the TIA itself lags 20 to 25
+degrees there. Two high-pass poles at 25 MHz with one low-pass pole at 40 MHz keep the phase
+within -28 to +21 degrees, the zero-phase gain within 1.62 to 2.27 (spread 1.41) and the
+residual margin at 7.3 dB or more, provided the driver gain holds over corners.
+
+It does not hold with a g_m R driver. The constant-gm bias gives the pre-amplifier input device
+0.69 mS at ss_hot and 1.27 mS at ff_cold, and the output pair 3.1 and 5.2 mS, so the product
+spreads by 3.1 times, and the first cut's range A loop gain at zero phase already runs from
+1.68 (ss_cold) to 3.64 (ff_cold). Attempts so far, all from the oscillator probe on the
+schematic:
+
+- First cut. Range A 1.68 to 3.64, phase -7.9 to +13.1 degrees. Range B 0.07 (ss_hot) to
+  1.82 (ff_cold), phase -84 to -50 degrees.
+- Pre-amplifier without cascode, one tail a side with switched rppd degeneration, input
+  coupling whose series MIM is bypassed by a PMOS switch in range A (so the range B high-pass
+  corner rises without an NMOS switch at the 0.7 V gate level), switched low-pass MIM, and a
+  switched extra rppd on the output load in range B. Range B phase -26.5 to +16.7 degrees, but
+  zero-phase gain 0.92 (ss_hot) to 1.83 (ff_cold). Range A 1.38 (ss_hot) to 3.09 (ff_cold),
+  and start-up at ss_hot took 405.5 cycles. Every driver device kept 72 mV or more of
+  V_DS - V_DSsat at ff, 125 C, 1.08 V (the first cut had 1.6 mV on its cascode). This cut
+  was not landed, because it misses the range A start-up row that the first cut meets.
+
+A degenerated pair cannot give the pre-amplifier gain that the limiting output pair needs
+(about 6, differential) within the 1.08 V stack, because the load drop must be about gain
+times I (R_S/2 + 1/g_m). The next step is a degenerated pre-amplifier whose load current is
+mostly carried by PMOS sources, so the rppd load sets the gain without its DC drop, with the
+second high-pass as AC coupling to the output pair.
+
 Bench pitfalls
 --------------
 
