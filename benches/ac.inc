@@ -1,7 +1,5 @@
 .control
 op
-let gm_follower_ms = 1e3*@n.xdut.xcore.xfol.xmf1.nsg13_lv_nmos[gm]
-print gm_follower_ms
 
 * LOOP OPEN
 ac dec 100 1e6 3e9

@@ -4,6 +4,8 @@ headroom: V_DS - V_DSsat of every saturated device, idle, range A
 .include benches/tia_fixture.inc
 .control
 op
+let gm_follower_ms = 1e3*@n.xdut.xcore.xfol.xmf1.nsg13_lv_nmos[gm]
+print gm_follower_ms
 let smallest = 10
 
 * NMOS

@@ -188,10 +188,17 @@ def oscillator():
     _emit("freq_error_ppm", 1e6 * (frequency / RESONANCE_HZ - 1))
     _emit("motional_ua", 1e6 * final)
     _emit("sense_to_drive", sense / drive)
-    _emit("swing_margin_mv", 1e3 * smallest_margin(read_plot(_path("osc_swing.raw")), *window))
 
 
-COMMANDS = {"ac": ac, "stability": stability, "oscillator": oscillator}
+def swing():
+    plot = read_plot(_path("osc_swing.raw"))
+    time = plot["time"]
+    _settled(*measure.envelope(time, plot["i(vkick)"], RESONANCE_HZ), "swing run")
+    window = (time[-1] - 40 / RESONANCE_HZ, time[-1])
+    _emit("swing_margin_mv", 1e3 * smallest_margin(plot, *window))
+
+
+COMMANDS = {"ac": ac, "stability": stability, "oscillator": oscillator, "swing": swing}
 
 
 def main(argv):

@@ -1,0 +1,6 @@
+swing_a: device margins over a settled oscillation, 1 kohm resonator, range A
+.param range_level=0 rm=1k q=100 settle_cycles=400 kick_cycles=500
+.include cells/esscat.spice
+.include benches/resonator.inc
+.include benches/swing.inc
+.end
