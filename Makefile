@@ -27,14 +27,16 @@ pending:
 oscillator: setup
 	$(SIGNOFF) sim $(CONFIG) oscillator --corner tt
 
-# Residual feedthrough at plus and minus 20% of C_dum, set through the bench electrode,
-# then headroom and the follower figures at every corner.
+# Residual feedthrough at plus and minus 20% of C_dum, set through the bench electrode, at tt and
+# ff_cold, then headroom and the follower figures at every corner.
 review: setup
-	$(SIGNOFF) sim $(CONFIG) stability_a --corner tt --at electrode=0.8e-12,1.2e-12
-	$(SIGNOFF) sim $(CONFIG) stability_b --corner tt --at electrode=0.8e-12,1.2e-12
+	for corner in tt ff_cold; do \
+	  $(SIGNOFF) sim $(CONFIG) stability_a --corner $$corner -j 2 --at electrode=0.8e-12,1.2e-12; \
+	  $(SIGNOFF) sim $(CONFIG) stability_b --corner $$corner -j 2 --at electrode=0.8e-12,1.2e-12; \
+	done
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
-	  $(SIGNOFF) sim $(CONFIG) headroom --corner $$corner | head -1; \
-	  $(SIGNOFF) sim $(CONFIG) ac_a --corner $$corner | head -1; \
+	  $(SIGNOFF) sim $(CONFIG) headroom --corner $$corner --samples 0 | head -1; \
+	  $(SIGNOFF) sim $(CONFIG) ac_a --corner $$corner --samples 0 | head -1; \
 	done
 
 # Each block's shortest bench at the crossings of benches/crossings.toml, six runs at a time.
