@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/esscat.toml
 
-.PHONY: setup test pytest signoff oscillator review crossings pending clean
+.PHONY: setup test pytest signoff oscillator review crossings pending layout layout-picture clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -22,6 +22,17 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+# LAYOUT
+# The drawn core, from the kit's PCells. GDS stays in build/ and is never committed.
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
+layout:
+	mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/tia_core.py
+
+layout-picture: layout
+	$(LAYOUT_PYTHON) layout/picture.py build/gds/tia_core.gds doc/tia_core_layout.png
 
 # DESIGN RUNS
 oscillator: setup
