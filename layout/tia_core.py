@@ -40,6 +40,11 @@ def box(layer, x1, y1, x2, y2):
     top.shapes(layout.layer(*layer)).insert(pya.DBox(x1, y1, x2, y2))
 
 
+def square(layer, x, y, half):
+    x, y = grid(x), grid(y)
+    box(layer, x - half, y - half, x + half, y + half)
+
+
 def device(pcell, x, y, rotate=False, **params):
     cell = layout.create_cell(pcell, "SG13_dev", {k: str(v) for k, v in params.items()})
     trans = pya.DTrans(2 if rotate else 0, False, grid(x), grid(y))
@@ -51,6 +56,7 @@ def device(pcell, x, y, rotate=False, **params):
 
 def via(x, y, bottom, topmost):
     # A 0.4 um pad meets both the endcap rule (V1.c1) and the minimum metal area (M2.d).
+    x, y = grid(x), grid(y)
     for level in range(bottom, topmost):
         box(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     for level in range(bottom, topmost + 1):
@@ -74,6 +80,7 @@ def drop(x, y1, bottom, y2):
 
 def top_drop(x, y, lowest):
     # Steps from TopMetal2 to a lower metal beside the array, outside every plate.
+    x, y = grid(x), grid(y)
     box(VIA[6], x - 0.45, y - 0.45, x + 0.45, y + 0.45)
     box(METAL[TM2], x - 1.2, y - 1.2, x + 1.2, y + 1.2)
     box(METAL[TM1], x - 0.95, y - 0.95, x + 0.95, y + 0.95)
@@ -191,7 +198,7 @@ for column in range(COLUMNS):
             if here[0] == there[0]:
                 box(METAL[TM1], *inner)
             if here[0] == here[1] and here == there:
-                box(VIA[5], centre[0] - 0.21, centre[1] - 0.21, centre[0] + 0.21, centre[1] + 0.21)
+                square(VIA[5], *centre, 0.21)
 
 # sense and inn in the channel
 mid_row = 6 * PITCH + half
@@ -216,11 +223,11 @@ for y in bp_rows:
     via(mirror(LEFT["bp"]), y, 3, 4)
 
 # X nodes leave over their own units on TopMetal2
-xp_x, xn_x = column_x(6) + half, column_x(7) + half
+xp_x, xn_x = grid(column_x(6) + half), grid(column_x(7) + half)
 xp_trunk, xn_trunk = 237.0, 239.5
 for x, trunk in ((xp_x, xp_trunk), (xn_x, xn_trunk)):
-    unit_top = 11 * PITCH + half
-    box(VIA[6], x - 0.45, unit_top - 0.45, x + 0.45, unit_top + 0.45)
+    unit_top = grid(11 * PITCH + half)
+    square(VIA[6], x, unit_top, 0.45)
     box(METAL[TM2], x - 1.2, unit_top - 1.2, x + 1.2, trunk)
     top_drop(x, trunk, 4)
 
@@ -475,10 +482,10 @@ hwire(4, gp_trunk, -17.25, CENTRE + 22.0)
 # follower cascode capacitor above R_D
 cap_x, cap_y = CENTRE - 12.91, 290.0
 device("cmim", cap_x, cap_y, w="25.82u", l="25.82u")
-box(METAL[TM1], cap_x + 24.0, cap_y + 0.5, cap_x + 25.64, cap_y - 3.4)
-box(VIA[5], cap_x + 24.61, cap_y - 2.9, cap_x + 25.03, cap_y - 2.48)
-box(METAL[5], cap_x + 24.32, cap_y - 3.19, cap_x + 25.32, cap_y - 2.19)
-drop(cap_x + 24.82, cap_y - 2.69, 5, vcas_trunk)
+box(METAL[TM1], cap_x + 23.6, cap_y + 2.0, cap_x + 25.3, cap_y - 3.4)
+square(VIA[5], cap_x + 24.45, cap_y - 2.69, 0.21)
+square(METAL[5], cap_x + 24.45, cap_y - 2.69, 0.5)
+drop(cap_x + 24.45, cap_y - 2.69, 5, vcas_trunk)
 box(METAL[5], CENTRE - 28.5, cap_y + 12.0, cap_x, cap_y + 13.0)
 via(CENTRE - 28.0, cap_y + 12.5, 3, 5)
 vwire(3, CENTRE - 28.0, cap_y + 12.5, vss_high)
