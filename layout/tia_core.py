@@ -141,10 +141,10 @@ def role(column, row):
     inner = row - 1
     if inner == 5:
         return ["C1", "C1", "CD", "CD", "CD", "DD"][distance]
-    if inner in (4, 6):
-        return "C2"
     if inner in (0, 10) and distance == 5:
         return "DV"
+    if inner in (4, 6):
+        return "C2"
     return "C2B"
 
 
@@ -256,18 +256,18 @@ pair = [Mos(CENTRE + offset, y, 2.5, 0.13, 32) for offset in (-37.74, -18.12, 1.
 a1, b1, b2, a2 = pair
 cascode_p = Mos(CENTRE - 50.24, y, 2.5, 0.13, 20)
 cascode_n = Mos(CENTRE + 39.74, y, 2.5, 0.13, 20)
-switch_p = Mos(-40.5, y, 5, 0.13, 20)
-switch_n = Mos(mirror(-40.5) - 10.5, y, 5, 0.13, 20)
+switch_n = Mos(204.0, y, 5, 0.13, 20)
+switch_p = Mos(mirror(switch_n.x2), y, 5, 0.13, 20)
 
 box(METAL[1], a1.x1, y - 1.1, a2.x2, y - 0.7)  # common source
 box(METAL[1], b1.x2 - 0.6, y + 2.7, b2.x1 + 0.6, y + 3.1)  # inn gates
 box(METAL[2], b1.x2 - 0.2, y + 1.0, b2.x1 + 0.2, y + 1.5)  # dn drains
 taps(y - 4.4, CENTRE - 50, CENTRE + 50)
-taps(y - 4.4, -40.0, -30.0)
-taps(y - 4.4, mirror(-30.0), mirror(-40.0))
+taps(y - 4.4, switch_p.x1, switch_p.x2)
+taps(y - 4.4, switch_n.x1, switch_n.x2)
 for x in (CENTRE - 19.62, CENTRE, CENTRE + 19.62):
     box(METAL[1], x - 0.3, y - 4.4, x + 0.3, y - 0.9)
-for x in (-40.4, mirror(-40.4)):
+for x in (switch_p.x1 + 0.3, switch_n.x2 - 0.3):
     box(METAL[1], x - 0.3, y - 4.4, x + 0.3, y - 0.9)
 
 # trunks of the input stage
@@ -294,16 +294,16 @@ drop(CENTRE - 42.0, y + 1.25, 2, a_trunk)
 drop(mirror(CENTRE - 42.0), y + 1.25, 2, a_trunk)
 
 # range switches, drains to bp and bn
-hwire(2, switch_p.drain, switch_p.x2, LEFT["bp"])
+hwire(2, switch_p.drain, switch_p.x1, LEFT["bp"])
 via(LEFT["bp"], switch_p.drain, 2, 3)
-hwire(2, switch_n.drain, switch_n.x1, mirror(LEFT["bp"]))
+hwire(2, switch_n.drain, switch_n.x2, mirror(LEFT["bp"]))
 via(mirror(LEFT["bp"]), switch_n.drain, 2, 3)
 for x in (LEFT["bp"], mirror(LEFT["bp"])):
     vwire(3, x, switch_p.drain, bp_rows[1])
-drop(-36.0, switch_p.gate, 1, range_trunk)
-drop(mirror(-36.0), switch_n.gate, 1, range_trunk)
-drop(-38.0, switch_p.source, 1, vss_low)
-drop(mirror(-38.0), switch_n.source, 1, vss_low)
+drop(switch_p.x1 + 4.5, switch_p.gate, 1, range_trunk)
+drop(switch_n.x2 - 4.5, switch_n.gate, 1, range_trunk)
+drop(switch_p.x1 + 2.5, switch_p.source, 1, vss_low)
+drop(switch_n.x2 - 2.5, switch_n.source, 1, vss_low)
 
 # R_L pair
 for x, trunk in ((CENTRE - 62.0, a_trunk), (CENTRE + 58.0, a_trunk)):
@@ -311,45 +311,48 @@ for x, trunk in ((CENTRE - 62.0, a_trunk), (CENTRE + 58.0, a_trunk)):
     drop(x + 2.0, low.y, 1, trunk)
     drop(x + 2.0, high.y, 1, vdd_low)
 
-# input bias, pads on top
-for x, signal in ((CENTRE - 66.0, inp_trunk), (mirror(CENTRE - 66.0) + 6.62, inn_trunk)):
-    pads = device("rhigh", x, -40.0, rotate=True, w="0.5u", l="36u", b=9)
-    drop(pads[1].x, pads[1].y, 1, signal)
-    drop(pads[0].x, pads[0].y, 1, vicm_low)
+# input bias, outside R_L
+bias_pads = []
+for x, signal in ((CENTRE - 73.0, inp_trunk), (CENTRE + 66.38, inn_trunk)):
+    pads = device("rhigh", x, -39.0, w="0.5u", l="36u", b=9)
+    inner, outer = (pads[1], pads[0]) if x < CENTRE else (pads[0], pads[1])
+    drop(inner.x, inner.y, 1, signal)
+    drop(outer.x, outer.y, 1, vicm_low)
+    bias_pads.append(inner.x)
 
-# core cascode bias: divider on the left, its capacitor on the right
+# core cascode bias: divider on the left, its capacitor below the array on the right
 rct = device("rhigh", -14.5, -30.0, w="0.5u", l="120u", b=1)
 rcb = device("rhigh", -18.5, -30.0, w="0.5u", l="120u", b=1)
 drop(rct[0].x, rct[0].y, 1, vdd_low)
 drop(rct[1].x, rct[1].y, 1, vcasc_trunk)
 drop(rcb[0].x, rcb[0].y, 1, vcasc_trunk)
 drop(rcb[1].x, rcb[1].y, 1, vicm_low)
-cap_x, cap_y = CENTRE + 78.0, -80.0
+cap_x, cap_y = 222.0, -43.0
 device("cmim", cap_x, cap_y, w="25.82u", l="25.82u")
 box(METAL[TM1], cap_x + 0.5, cap_y + 25.82 - 2.14, cap_x + 29.3, cap_y + 25.82 - 0.5)
 box(VIA[5], cap_x + 28.0, cap_y + 25.82 - 1.53, cap_x + 28.42, cap_y + 25.82 - 1.11)
 box(METAL[5], cap_x + 27.7, cap_y + 25.82 - 1.82, cap_x + 28.72, cap_y + 25.82 - 0.82)
 drop(cap_x + 28.21, cap_y + 25.82 - 1.32, 5, vcasc_trunk)
-box(METAL[5], cap_x + 12.0, cap_y + 25.82, cap_x + 13.0, vss_low + 0.2)
-via(cap_x + 12.5, vss_low, 4, 5)
+box(METAL[5], cap_x - 2.5, vss_low - 0.5, cap_x, vss_low + 0.5)
+via(cap_x - 2.0, vss_low, 4, 5)
 
-hwire(4, inp_trunk, CENTRE - 66.25, CENTRE + 29.4)
+hwire(4, inp_trunk, bias_pads[0], CENTRE + 29.4)
 hwire(4, vcasc_trunk, rcb[0].x, cap_x + 28.21)
-hwire(4, inn_trunk, inn_x, mirror(CENTRE - 66.0) + 6.62 - 0.25)
+hwire(4, inn_trunk, inn_x, bias_pads[1])
 hwire(4, dp_trunk, CENTRE - 47.0, CENTRE + 25.0)
 hwire(4, dn_trunk, CENTRE, CENTRE + 47.0)
-hwire(4, vss_low, -38.0, mirror(-38.0), 1.0)
+hwire(4, vss_low, 20.0, mirror(20.0), 1.0)
 hwire(4, a_trunk, LEFT["ap"], CENTRE - 42.0)
 hwire(4, a_trunk, mirror(CENTRE - 42.0), mirror(LEFT["ap"]))
 hwire(4, vdd_low, rct[0].x, mirror(LEFT["vdd"]), 1.0)
 hwire(4, vicm_low, rcb[1].x, mirror(LEFT["vicm"]))
-hwire(4, range_trunk, -36.0, mirror(-36.0))
+hwire(4, range_trunk, switch_p.x1 + 4.5, switch_n.x2 - 4.5)
 for name in ("ap", "vicm", "vdd"):
     via(LEFT[name], {"ap": a_trunk, "vicm": vicm_low, "vdd": vdd_low}[name], 3, 4)
     via(mirror(LEFT[name]), {"ap": a_trunk, "vicm": vicm_low, "vdd": vdd_low}[name], 3, 4)
 
-port("sense", 2, CENTRE - 66.25, inp_trunk)
-via(CENTRE - 66.25, inp_trunk, 2, 4)
+port("sense", 2, bias_pads[0], inp_trunk)
+via(bias_pads[0], inp_trunk, 2, 4)
 port("vicm", 2, CENTRE, vicm_low)
 via(CENTRE, vicm_low, 2, 4)
 port("range", 2, CENTRE, range_trunk)
@@ -466,27 +469,27 @@ for sign in (-1, 1):
     vwire(3, vdd_track, vdd_low, vdd_high, 0.8)
 hwire(4, gn_trunk, CENTRE - 6.0, mirror(-17.25))
 
-fct = device("rhigh", mirror(-14.0) + 16.0, 232.0, rotate=True, w="0.5u", l="120u", b=3)
-fcb = device("rhigh", mirror(-14.0) + 19.0, 232.0, rotate=True, w="0.5u", l="120u", b=0)
+fct = device("rhigh", -24.0, 232.0, rotate=True, w="0.5u", l="120u", b=3)
+fcb = device("rhigh", -28.0, 232.0, rotate=True, w="0.5u", l="120u", b=0)
 drop(fct[1].x, fct[1].y, 1, vdd_high)
 drop(fct[0].x, fct[0].y, 1, vcas_trunk)
 top_pad, low_pad = sorted(fcb, key=lambda point: -point.y)
 drop(top_pad.x, top_pad.y, 1, vcas_trunk)
 drop(low_pad.x, low_pad.y, 1, 108.0)
-hwire(4, 108.0, mirror(LEFT["vicm"]), low_pad.x)
-via(mirror(LEFT["vicm"]), 108.0, 3, 4)
-hwire(4, vcas_trunk, CENTRE - 50.0, top_pad.x)
-hwire(4, vdd_high, -15.0, fct[1].x, 1.0)
+hwire(4, 108.0, low_pad.x, LEFT["vicm"])
+via(LEFT["vicm"], 108.0, 3, 4)
+hwire(4, vcas_trunk, top_pad.x, CENTRE + 50.0)
+hwire(4, vdd_high, fct[1].x, mirror(-14.25), 1.0)
 hwire(4, gp_trunk, -17.25, CENTRE + 22.0)
 
-# follower cascode capacitor above R_D
-cap_x, cap_y = CENTRE - 12.91, 290.0
+# follower cascode capacitor above the cascode
+cap_x, cap_y = CENTRE - 60.0, 270.0
 device("cmim", cap_x, cap_y, w="25.82u", l="25.82u")
 box(METAL[TM1], cap_x + 23.6, cap_y + 2.0, cap_x + 25.3, cap_y - 3.4)
 square(VIA[5], cap_x + 24.45, cap_y - 2.69, 0.21)
 square(METAL[5], cap_x + 24.45, cap_y - 2.69, 0.5)
 drop(cap_x + 24.45, cap_y - 2.69, 5, vcas_trunk)
-box(METAL[5], CENTRE - 28.5, cap_y + 12.0, cap_x, cap_y + 13.0)
+box(METAL[5], cap_x + 25.82, cap_y + 12.0, CENTRE - 27.5, cap_y + 13.0)
 via(CENTRE - 28.0, cap_y + 12.5, 3, 5)
 vwire(3, CENTRE - 28.0, cap_y + 12.5, vss_high)
 via(CENTRE - 28.0, vss_high, 3, 4)
