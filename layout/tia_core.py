@@ -72,7 +72,7 @@ def vwire(metal, x, y1, y2, width=0.4):
 
 
 def drop(x, y1, bottom, y2):
-    """Via from a terminal at (x, y1) on metal bottom up to Metal3, Metal3 to y2, via up to a Metal4 trunk."""
+    # terminal at (x, y1) to the Metal4 trunk at y2, through a Metal3 riser
     via(x, y1, min(bottom, 3), max(bottom, 3))
     vwire(3, x, y1, y2)
     via(x, y2, 3, 4)
@@ -185,18 +185,18 @@ for column in range(COLUMNS):
             x, y = column_x(column), row * PITCH
             if horizontal:
                 gap = (x + UNIT + column_x(column + 1)) / 2
-                outer, inner = (x + UNIT + 0.1, y + half - 1.0, column_x(column + 1) - 0.1, y + half + 1.0), \
-                    (x + UNIT - 1.0, y + half - 1.0, column_x(column + 1) + 1.0, y + half + 1.0)
+                bottom_bridge = (x + UNIT + 0.1, y + half - 1.0, column_x(column + 1) - 0.1, y + half + 1.0)
+                top_bridge = (x + UNIT - 1.0, y + half - 1.0, column_x(column + 1) + 1.0, y + half + 1.0)
                 centre = (gap, y + half)
             else:
                 gap = y + UNIT + (PITCH - UNIT) / 2
-                outer, inner = (x + half - 1.0, y + UNIT + 0.1, x + half + 1.0, y + PITCH - 0.1), \
-                    (x + half - 1.0, y + UNIT - 1.0, x + half + 1.0, y + PITCH + 1.0)
+                bottom_bridge = (x + half - 1.0, y + UNIT + 0.1, x + half + 1.0, y + PITCH - 0.1)
+                top_bridge = (x + half - 1.0, y + UNIT - 1.0, x + half + 1.0, y + PITCH + 1.0)
                 centre = (x + half, gap)
             if here[1] == there[1]:
-                box(METAL[5], *outer)
+                box(METAL[5], *bottom_bridge)
             if here[0] == there[0]:
-                box(METAL[TM1], *inner)
+                box(METAL[TM1], *top_bridge)
             if here[0] == here[1] and here == there:
                 square(VIA[5], *centre, 0.21)
 
@@ -252,8 +252,7 @@ for x in (20.0, mirror(20.0)):
 # INPUT STAGE
 # ABBA: xm1 halves outside, xm2 halves inside
 y = BOTTOM_ROW
-pair = [Mos(CENTRE + offset, y, 2.5, 0.13, 32) for offset in (-37.74, -18.12, 1.5, 21.12)]
-a1, b1, b2, a2 = pair
+a1, b1, b2, a2 = [Mos(CENTRE + offset, y, 2.5, 0.13, 32) for offset in (-37.74, -18.12, 1.5, 21.12)]
 cascode_p = Mos(CENTRE - 50.24, y, 2.5, 0.13, 20)
 cascode_n = Mos(CENTRE + 39.74, y, 2.5, 0.13, 20)
 switch_n = Mos(204.0, y, 5, 0.13, 20)
@@ -306,9 +305,9 @@ drop(switch_p.x1 + 2.5, switch_p.source, 1, vss_low)
 drop(switch_n.x2 - 2.5, switch_n.source, 1, vss_low)
 
 # R_L pair
-for x, trunk in ((CENTRE - 62.0, a_trunk), (CENTRE + 58.0, a_trunk)):
+for x in (CENTRE - 62.0, CENTRE + 58.0):
     low, high = device("rppd", x, -32.0, w="4u", l="12u")
-    drop(x + 2.0, low.y, 1, trunk)
+    drop(x + 2.0, low.y, 1, a_trunk)
     drop(x + 2.0, high.y, 1, vdd_low)
 
 # input bias, outside R_L
@@ -347,9 +346,9 @@ hwire(4, a_trunk, mirror(CENTRE - 42.0), mirror(LEFT["ap"]))
 hwire(4, vdd_low, rct[0].x, mirror(LEFT["vdd"]), 1.0)
 hwire(4, vicm_low, rcb[1].x, mirror(LEFT["vicm"]))
 hwire(4, range_trunk, switch_p.x1 + 4.5, switch_n.x2 - 4.5)
-for name in ("ap", "vicm", "vdd"):
-    via(LEFT[name], {"ap": a_trunk, "vicm": vicm_low, "vdd": vdd_low}[name], 3, 4)
-    via(mirror(LEFT[name]), {"ap": a_trunk, "vicm": vicm_low, "vdd": vdd_low}[name], 3, 4)
+for name, trunk in (("ap", a_trunk), ("vicm", vicm_low), ("vdd", vdd_low)):
+    via(LEFT[name], trunk, 3, 4)
+    via(mirror(LEFT[name]), trunk, 3, 4)
 
 port("sense", 2, bias_pads[0], inp_trunk)
 via(bias_pads[0], inp_trunk, 2, 4)
@@ -363,8 +362,8 @@ via(CENTRE, vss_low, 2, 4)
 
 # FOLLOWER STAGE
 y = TOP_ROW
-fol = [Mos(CENTRE + offset, y, 5, 0.13, 20) for offset in (-24.0, -12.0, 1.5, 13.5)]
-f1, g1, g2, f2 = fol
+# ABBA: xmf1 halves outside, xmf2 halves inside
+f1, g1, g2, f2 = [Mos(CENTRE + offset, y, 5, 0.13, 20) for offset in (-24.0, -12.0, 1.5, 13.5)]
 fcas_p = Mos(CENTRE - 64.0, y, 10, 0.3, 48)
 fcas_n = Mos(mirror(CENTRE - 64.0) - 32.94, y, 10, 0.3, 48)
 sink_p = Mos(CENTRE - 86.0, y, 14, 0.35, 24)

@@ -90,6 +90,12 @@ Two commands do all the set-up (Python packages from `requirements.txt`):
 `make review` repeats the recorded runs of the design review (residual feedthrough at plus and
 minus 20%, headroom at every corner).
 
+`make layout` draws the analog core from the kit's PCells with `layout/tia_core.py` and writes
+`build/gds/tia_core.gds`, which is never committed. `signoff run signoff/tia_core.toml` then checks
+the drawn core alone (DRC, LVS, capacitance extraction, the core_z_a row on the extracted core and
+the planted layout fault) in about half a minute. `make layout-picture` redraws
+`doc/tia_core_layout.png`.
+
 The project needs ngspice with OSDI support, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
 numpy and scipy, and `signoff`, the project's sign-off tool. signoff runs the benches in
 `benches/` at the five locked corners and holds each figure to the specification's limits in
@@ -105,4 +111,5 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | esscat/ | the raw-file reader and the measurements that the benches' scripts use |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their decks (tests/cases) and the planted faults (tests/faults) |
-| doc/ | design review, design notes and the results-table generator |
+| layout/ | the klayout.db script of the drawn core and its picture script |
+| doc/ | design review, design notes, the results-table generator and the core's layout picture |
