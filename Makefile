@@ -1,6 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/esscat.toml
+CORE_CONFIG := signoff/tia_core.toml
 
 .PHONY: setup test pytest signoff oscillator review crossings pending layout layout-picture clean
 
@@ -8,16 +9,20 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # TESTS AND SIGN-OFF
-# signoff's verdict is kept, and the pending list is printed whatever it was.
-test: setup
+# Both configurations run whole. Their verdicts are kept, and the pending list is printed
+# whatever they were.
+test: setup layout
 	$(PYTHON) -m pytest
-	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	status=0; \
+	$(SIGNOFF) run $(CORE_CONFIG) || status=$$?; \
+	$(SIGNOFF) run $(CONFIG) || status=$$?; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 pytest: setup
 	$(PYTHON) -m pytest
 
-signoff:
+signoff: layout
+	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 pending:

@@ -35,7 +35,7 @@ def ac():
     _emit("phase_shift_deg", abs(measure.phase_shift_deg(freq, z, 10e6, 40e6)))
 
     # X pole as the follower sees it: v(gate)/v(x) = (gm + gmb)/gm + j f/f_X
-    ratio = measure.value_at(freq, plot["v(xdut.xcore.xfol.gp)"] / plot["v(xdut.xcore.xfol.xp)"], 10e6)
+    ratio = measure.value_at(freq, plot["v(xdut.xcore.xfol_gp)"] / plot["v(xdut.xcore.xfol_xp)"], 10e6)
     if not ratio.imag > 0:
         raise measure.MeasureError(f"v(gate)/v(X) at 10 MHz is {ratio}, with no X-pole lag")
     _emit("fx_mhz", 10.0 / ratio.imag)
