@@ -7,9 +7,9 @@
 * bootstrapped gate load keeps 93% of the swing, and the corner with the divider is near 60 kHz.
 xccp ap gp cap_cmim w=51.6u l=51.6u    ; 4 pF
 xccn an gn cap_cmim w=51.6u l=51.6u    ; matched
-xrtp vdd gp vss rhigh w=0.5u l=120u b=1    ; 2 units, long so vicm carries little divider current
+xrtp vdd gp vss rhigh w=0.5u l=116u b=1    ; 2 units, long so vicm carries little divider current, short of 120u to lift X 3 mV
 xrbp gp vicm vss rhigh w=0.5u l=120u b=7   ; 8 units
-xrtn vdd gn vss rhigh w=0.5u l=120u b=1    ; matched to xrtp
+xrtn vdd gn vss rhigh w=0.5u l=116u b=1    ; matched to xrtp
 xrbn gn vicm vss rhigh w=0.5u l=120u b=7    ; matched to xrbp
 
 * FOLLOWERS
@@ -22,19 +22,19 @@ xmf2 outn gn xn vss sg13_lv_nmos w=200u l=0.13u ng=40 as=39.5p ad=38p ps=225.8u 
 * Cascoded, because the kit's NMOS has an output resistance of only 2 to 3 kohm at 0.7 mA, and
 * any conductance at X turns the X swing into an error current that rises as 1/f and bends the
 * phase below 40 MHz. The cascode lifts the sink to about 100 kohm. The stack of follower, cascode,
-* sink and 70 ohm of degeneration (60 mV) is what limits headroom at 1.08 V and 125 C, so both sink
-* devices run near weak inversion, where V_DSsat is smallest.
+* sink and degeneration is what limits headroom at 1.08 V and 125 C, so both sink devices run near
+* weak inversion, where V_DSsat is smallest, and the degeneration is only 40 to 45 mV.
 xms1 cp vctl sp vss sg13_lv_nmos w=336u l=0.35u ng=24 as=67.83p ad=63.84p ps=365.7u pd=345.1u    ; W/L 960, gate area of the first cut for the CMFB pole
 xms2 cn vctl sn vss sg13_lv_nmos w=336u l=0.35u ng=24 as=67.83p ad=63.84p ps=365.7u pd=345.1u    ; matched to xms1
 xmc1 xp vcas cp vss sg13_lv_nmos w=480u l=0.3u ng=48 as=97.2p ad=91.2p ps=539.4u pd=498.2u    ; weak inversion, its drain load is small against C2
 xmc2 xn vcas cn vss sg13_lv_nmos w=480u l=0.3u ng=48 as=97.2p ad=91.2p ps=539.4u pd=498.2u    ; matched to xmc1
-xrs1 sp vss vss rppd w=4u l=0.95u    ; 70 ohm
-xrs2 sn vss vss rppd w=4u l=0.95u    ; matched
+xrs1 sp vss vss rppd w=4u l=0.5u    ; 50 ohm with its contacts, noise_a allows it
+xrs2 sn vss vss rppd w=4u l=0.5u    ; matched
 
 * CASCODE BIAS
-* A fifth of the way from vicm to vdd, so it tracks V_GS over corners.
+* Just under a fifth of the way from vicm to vdd, so it tracks V_GS over corners.
 xrct vdd vcas vss rhigh w=0.5u l=120u b=3    ; 4 units, balances sink and cascode at ss_hot
-xrcb vcas vicm vss rhigh w=0.5u l=120u b=0   ; 1 unit
+xrcb vcas vicm vss rhigh w=0.5u l=110u b=0   ; 1 unit, short of 120u to split ss_hot room evenly
 xccas vcas vss cap_cmim w=25.82u l=25.82u   ; 1 pF, holds the cascode gates
 
 * MIM ARRAY

@@ -16,8 +16,9 @@ fixes over all five corners.
 
 Fix: the pair now works in current mode. Its cm-side current is mirrored into a diode-connected
 sink master (1/15 of a sink, with matched degeneration), so vctl is a V_GS and tracks the sinks.
-The loop gain is only about 3, so the output common mode sits up to 60 mV below 0.7 vdd at
-ff_hot. The headroom bench keeps every device saturated with that error.
+The loop gain of this stage alone is only about 3, so the output common mode sat up to 60 mV
+below 0.7 vdd at ff_hot. A DC gain boost in the PMOS load now holds it within 12 mV (see the
+follower stack below).
 
 A master that also subtracted half of the vocm-side current tripled the loop gain, but its
 slower diode node (the sink gates hang on it) took pm_cm_a at ff_cold from about 90 degrees to
@@ -211,12 +212,33 @@ at ff, 125 C, 1.08 V.
 Follower stack at 1.08 V and 125 C
 ----------------------------------
 
-The X-node stack (follower, sink cascode, sink and degeneration) still misses the 40 mV rule at
-ss_hot and at ff, 125 C, 1.08 V. At 1.08 V and 125 C it has 0.73 V below outp for three
-V_DSsat of 0.16 to 0.18 V, 60 mV of degeneration and 120 mV of margin. X is also 60 mV lower at
-ss_hot than at ff_hot, because the follower gate takes only a fifth of the threshold shift
-through vicm, and the CMFB leaves outp 36 mV lower at ff_hot than at ss_hot. Three attempts are
-recorded (headroom bench, schematic):
+The X-node stack (follower, sink cascode, sink and degeneration) had to keep 40 mV of
+V_DS - V_DSsat at ss_hot and at ff, 125 C, 1.08 V. At 1.08 V and 125 C it has about 0.73 V below
+outp for three V_DSsat of 0.16 to 0.18 V and the degeneration. X is 60 mV lower at ss_hot than at
+ff_hot, because the follower gate takes only a fifth of the threshold shift through vicm, and the
+first CMFB left outp 25 to 36 mV low at ff_hot. The ss_hot room is therefore set by X against the
+two sink devices, and the ff_hot room by outp against the follower. No divider ratio moves one
+corner without the other, so the lever was room, not placement.
+
+The stack now meets the rule with three changes:
+
+- The degeneration is the shortest rppd (w = 4 um, l = 0.5 um), 50 ohm with its contacts, which
+  frees about 20 mV for the sink. noise_a rises from 4.10 to 4.33 pA/rtHz at ff_hot.
+- The sink master's degeneration is 15 of the sink's own resistors in series. The old 4x length
+  and 1/4 width came to 13.3 times a sink (11.8 times at l = 0.5 um), because the contact
+  resistance does not scale, so the sinks ran below 15 times the master current.
+- The CMFB load has a cross-coupled PMOS pair (a = 0.75) whose gates see the other side through
+  100 kohm and 1 pF. The boost acts below about 1.5 MHz, so the DC loop gain rises from 2 to 7 dB
+  to 16 to 21 dB while the crossover stays where a 4 pF MIM on vctl puts it. outp now sits within
+  11 mV of 0.7 vdd at ff_hot and 12 mV at ss_cold.
+
+The follower gate divider and the cascode gate divider were then trimmed by length to split the
+room evenly (xrtp and xrtn 116 um, xrcb 110 um).
+
+The attempts below are headroom figures on the schematic, the smallest TIA or CMFB margin. Attempts
+4 to 9 ran the headroom deck's operating point directly in ngspice at the corner's models, which
+gave the same figures as ``signoff sim`` on the starting circuit. The driver's own devices are not
+part of this table.
 
 .. list-table::
    :header-rows: 1
@@ -224,16 +246,51 @@ recorded (headroom bench, schematic):
    * - attempt
      - ss_hot
      - ff_hot, 1.08 V
-   * - first cut: 240 um sinks, 100 ohm, cascode gate a quarter up from vicm
+   * - 1, first cut: 240 um sinks, 100 ohm, cascode gate a quarter up from vicm
      - cascode 2.7 mV, sink 20 mV
      - sink 24 mV, follower 31 mV
-   * - sinks at twice the W/L for the same gate area, cascode 480 um, 85 ohm
+   * - 2, sinks at twice the W/L for the same gate area, cascode 480 um, 85 ohm
      - cascode -4 mV, sink 64 mV
      - cascode 29 mV, follower 38 mV
-   * - cascode gate a fifth up from vicm, 70 ohm
+   * - 3, cascode gate a fifth up from vicm, 70 ohm
      - sink 32 mV, cascode 36 mV
      - sink 29 mV, follower 43 mV
+   * - 4, degeneration l = 0.6 um, master scaled as before
+     - cascode 36.5 mV, sink 51.0 mV
+     - follower 43.2 mV, sink 49.7 mV
+   * - 5, l = 0.5 um, cascode gate bottom 112 um
+     - cascode 42.2 mV, sink 50.9 mV
+     - follower 43.8 mV, sink 49.2 mV
+   * - 6, master of 15 series sink resistors, cascode gate bottom 108 um
+     - cascode 43.8 mV, sink 44.6 mV
+     - follower 34.2 mV (32.2 mV at ff_hot), outp 36 mV low
+   * - 7, CMFB pair 32 um by 0.35 um for more g_m/I_D
+     - cascode 43.3 mV, sink 43.2 mV
+     - xmb 37.4 mV, follower 39.4 mV, outp 30 mV low
+   * - 8, direct cross-coupled load, a = 0.5
+     - cascode 43.6 mV, sink 44.0 mV
+     - follower 48.3 mV, but pm_cm_b -14 degrees at ff_cold (28 with 4 pF on vctl)
+   * - 9, low-pass cross-coupled load, a = 0.75, 4 pF on vctl
+     - cascode 43.5 mV, sink 43.8 mV
+     - follower 54.6 mV, sink 51.0 mV
+   * - 10, follower gate top 116 um, cascode gate bottom 110 um
+     - cascode 44.7 mV, sink 45.4 mV
+     - follower 51.4 mV, sink 52.9 mV
 
-Every device of the stack stays saturated in the 12 mismatch samples at ss_hot and ff_hot
-(25.8 mV worst). The next lever is a CMFB tail current that follows 0.3 vdd/R_D, which would
-take out most of the 25 mV common-mode error at ff_hot, so the follower gate could be raised.
+Attempt 10 is the circuit in the cells. Its ``signoff sim`` figures at every corner are:
+
+==================  ===================  =========
+corner              limiting device      margin
+==================  ===================  =========
+tt                  sink                 84.0 mV
+ss_cold             sink cascode         68.8 mV
+ss_hot              sink cascode         44.7 mV
+ff_cold             sink                 119.1 mV
+ff_hot              follower             49.3 mV
+ff_hot, 1.08 V      follower             51.4 mV
+==================  ===================  =========
+
+Over the 12 mismatch samples the worst TIA or CMFB device is the sink cascode at 39.2 mV at
+ss_hot, the core cascode at 17.9 mV at ff_hot and the follower at 44.9 mV at ff, 125 C, 1.08 V.
+The CMFB loop keeps at least 61.6 degrees (pm_cm_b at ff_cold, 61.7 with the series master
+before the boost) and the capacitive loop at least 79.3 degrees. z_a at tt stays at 65.86 dBohm and z_b at 77.83 dBohm.
