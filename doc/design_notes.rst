@@ -140,11 +140,118 @@ schematic:
   V_DS - V_DSsat at ff, 125 C, 1.08 V (the first cut had 1.6 mV on its cascode). This cut
   was not landed, because it misses the range A start-up row that the first cut meets.
 
-A degenerated pair cannot give the pre-amplifier gain that the limiting output pair needs
-(about 6, differential) within the 1.08 V stack, because the load drop must be about gain
-times I (R_S/2 + 1/g_m). The next step is a degenerated pre-amplifier whose load current is
-mostly carried by PMOS sources, so the rppd load sets the gain without its DC drop, with the
-second high-pass as AC coupling to the output pair.
+On the present core the first cut gives a zero-phase gain of 1.58 (ss_hot) to 3.55 (ff_cold)
+in range A and 0.09 (ss_hot) to 1.90 (ff_cold) in range B (probe), and its pre-amplifier input
+device keeps only 18 mV of V_DS - V_DSsat at ss_hot and 5 mV at ff, 125 C, 1.08 V.
+
+Both g_m R stages spread with process more than with temperature. At the first cut's currents
+the pre-amplifier input device has 0.69 mS (ss_cold), 0.75 mS (ss_hot), 0.94 mS (tt), 1.18 mS
+(ff_cold) and 1.21 mS (ff_hot), and the output pair 3.15, 3.13, 4.10, 5.29 and 5.03 mS. The
+driver gain at 40 MHz (drive pin over outp - outn, from the probe's operating point) is 1.30 to
+2.50 in range A.
+
+We then tried the two levers in turn. Figures marked "probe" are the oscillator bench's loop
+figures from a deck that runs only its operating point and probe sweeps (build/scratch, not
+committed), which reproduces the bench to the third digit. The others are ``signoff sim`` on the
+schematic.
+
+#. Density matching. The bias cell's own xm1 gives g_m R_B of 1.33 (ss_cold), 1.42 (ss_hot),
+   1.51 (tt), 1.61 (ff_cold) and 1.65 (ff_hot), a spread of 1.24. A device copied at xm1's
+   density and length can do no better than xm1 itself. Stand-alone beta multipliers in scratch
+   decks, at 0.5 to 15 uA/um and L of 0.13, 0.3 and 0.5 um, spread by 1.20 to 1.36, always with
+   ff above ss, so a bias branch of our own at another density does not help either. At xm1's
+   density g_m/I_D is 10 to 16 instead of 20 to 30, which at the same drops would cut the
+   pre-amplifier gain from about 7.8 to 5 and the output pair's from 0.33 to about 0.19. We did
+   not build this driver.
+#. Degenerated pre-amplifier without cascode, one tail a side (150 uA at tt), rppd between the
+   sources, PMOS sources carrying about 80% of each tail, rppd load to vdd, output pair and range
+   B shaping as in the earlier attempt. The PMOS sources sat in triode (V_SD of 0.08 to 0.16 V)
+   and the driver gain was 0.40 in range A. The PMOS mirror used 22 um fingers in the diode and
+   10 um fingers in the sources and ran about 25% above its width ratio, so both now use the same
+   10 um finger.
+#. The same with matched fingers (load 6.4 kohm, degeneration 1.9 kohm). Probe: range A 0.97
+   (ss_hot) to 1.66 (ff_cold), range B 0.88 to 1.37. The pre-amplifier gain now spreads by only
+   1.15 over corners, and the output pair's g_m R (1.32) is most of what is left.
+#. Output pair degenerated as well (one tail a side, about 470 ohm between the sources) with the
+   pre-amplifier load doubled. The larger load drop put the output-pair tail at 21 mV of margin
+   at ss_hot and the input device at 17 mV at ff_hot, and the driver gain fell to 0.56 to 0.82.
+   The spread in range A was still 1.45. Dropped.
+#. Attempt 3 with a 10.4 kohm load, eight PMOS fingers, 1.0 kohm of range A degeneration, a
+   0.3 kohm range B branch and a 158 ohm range B output resistor (kept as
+   build/scratch/attempts/candidate_c1.spice, not landed). Results below.
+
+.. list-table:: Attempt 5, oscillator benches (range A 1 kohm, range B 4 kohm)
+   :header-rows: 1
+
+   * - corner
+     - A zero-phase gain
+     - A cycles
+     - A drive mV
+     - B zero-phase gain
+     - B phase deg
+     - B cycles
+     - B drive mV
+   * - tt
+     - 2.28
+     - 153.9
+     - 43.7
+     - 2.45
+     - -2.1
+     - 152.4
+     - 72.7
+   * - ss_cold
+     - 1.74
+     - 229.5
+     - 25.7
+     - 1.74
+     - -23.6
+     - 250.7
+     - 42.0
+   * - ss_hot
+     - 1.57
+     - 287.6
+     - 38.4
+     - 1.44
+     - -25.3
+     - 393.4
+     - 58.0
+   * - ff_cold
+     - 2.92
+     - 118.4
+     - 49.4
+     - 2.60
+     - +24.6
+     - 139.1
+     - 85.2
+   * - ff_hot
+     - 2.49
+     - 131.8
+     - 62.7
+     - 2.21
+     - +19.2
+     - 172.4
+     - 103.1
+
+Range B now oscillates at every corner, with a frequency error of -415 ppm at tt. Range A starts
+as fast as the first cut (287.6 cycles at ss_hot against 289.2), and every driver device keeps
+at least 72 mV of V_DS - V_DSsat at the five corners and 107 mV at ff, 125 C, 1.08 V (headroom
+bench). The loop budgets are still missed: the zero-phase gain spreads by 1.81 in range B and
+1.87 in range A, and it is 1.44 at ss_hot in range B.
+
+The spread costs the residual loop at the ff corners, where the loop gain is highest and C_dum
+is under-cancelled. stability_b gives gm_feedthrough_db of 0.35 dB at ff_cold and 3.5 dB at
+ff_hot, with pm_loop_deg 14 and pm_cm_deg 14 at ff_cold. The first cut keeps 10.1 and 11.3 dB
+there. Range A keeps 12.0 to 32.7 dB and at least 80 degrees. The swing margin of the TIA over
+a settled cycle is also worse, because the drive amplitude grew (-180 mV in range A and -280 mV
+in range B at ff_hot, -45 mV in range A at ss_hot against -24 mV for the first cut). Attempt 5
+therefore did not land, and the first cut stays in cells/driver.spice.
+
+What is left is the output pair. Its g_m R sets the limited drive amplitude, so degenerating it
+for a ratio gain either raises the amplitude or needs about 15 of linear, ratio-set gain ahead
+of it with about 150 mV of swing a side. The next step is a second degenerated stage ahead of a
+degenerated output pair, or an output pair whose tail follows a constant-g_m branch at its own
+density, and in either case a range B low-pass strong enough to bring the gain above 80 MHz
+at ff_cold below 0.5 (t_feedthrough_80m is 1.10 for attempt 5 and 0.40 for the first cut).
 
 Bench pitfalls
 --------------
