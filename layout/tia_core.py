@@ -399,7 +399,7 @@ for sign, cascode, sink, x_trunk in ((-1, fcas_p, sink_p, xp_trunk), (1, fcas_n,
     hwire(4, cascode.source, CENTRE + sign * 60.0, CENTRE + sign * 72.0)
     # degeneration from the sink source to the tap row
     x = CENTRE + sign * 74.0 - 2.0
-    low, high = device("rppd", x, vss_high + 0.55, w="4u", l="0.95u")
+    low, high = device("rppd", x, vss_high + 0.55, w="4u", l="0.5u")
     box(METAL[1], x + 0.02, vss_high, x + 3.98, low.y)
     box(METAL[1], x + 0.02, high.y, x + 3.98, sink.source)
 
@@ -448,7 +448,7 @@ for sign, a_track, g_trunk, gate_x in ((-1, LEFT["ap"], gp_trunk, CENTRE - 22.0)
 
 # follower gate and cascode dividers, pads on top
 for sign in (-1, 1):
-    upper = device("rhigh", mirror(-14.0) + 1.18 if sign > 0 else -14.0, 232.0, rotate=True, w="0.5u", l="120u", b=1)
+    upper = device("rhigh", mirror(-14.0) + 1.18 if sign > 0 else -14.0, 232.0, rotate=True, w="0.5u", l="116u", b=1)
     lower = device("rhigh", mirror(-17.0) + 5.26 if sign > 0 else -17.0, 232.0, rotate=True, w="0.5u", l="120u", b=7)
     g_trunk = gp_trunk if sign < 0 else gn_trunk
     vdd_pad = upper[1] if sign < 0 else upper[0]
@@ -469,7 +469,7 @@ for sign in (-1, 1):
 hwire(4, gn_trunk, CENTRE - 6.0, mirror(-17.25))
 
 fct = device("rhigh", -24.0, 232.0, rotate=True, w="0.5u", l="120u", b=3)
-fcb = device("rhigh", -28.0, 232.0, rotate=True, w="0.5u", l="120u", b=0)
+fcb = device("rhigh", -28.0, 232.0, rotate=True, w="0.5u", l="110u", b=0)
 drop(fct[1].x, fct[1].y, 1, vdd_high)
 drop(fct[0].x, fct[0].y, 1, vcas_trunk)
 top_pad, low_pad = sorted(fcb, key=lambda point: -point.y)
