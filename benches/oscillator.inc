@@ -1,4 +1,5 @@
-* Trapezoidal integration with a small step, because gear damps a high-Q resonator.
+* Trapezoidal integration with at most 0.5 ns a step (50 points a cycle), because gear damps a
+* high-Q resonator.
 .option method=trap
 .control
 let from_settle = stop_settle - 1e-6
@@ -30,7 +31,7 @@ alter cmot = $&cm
 save i(vkick) v(drive) v(sense)
 let vpulse = 10e-6*lm/kick_area
 alter @vkick[pulse] = [ 0 $&vpulse $&tkick 0.1n 0.1n 1n 1 ]
-tran 0.25n $&stop_settle 0 0.25n
+tran 0.5n $&stop_settle 0 0.5n
 meas tran ihigh max i(vkick) from=$&from_settle to=$&stop_settle
 meas tran ilow min i(vkick) from=$&from_settle to=$&stop_settle
 write osc_settle.raw i(vkick) v(drive) v(sense)
@@ -40,7 +41,7 @@ write osc_settle.raw i(vkick) v(drive) v(sense)
 let vpulse = 0.01*(ihigh - ilow)/2*lm/kick_area
 alter @vkick[pulse] = [ 0 $&vpulse $&tkick 0.1n 0.1n 1n 1 ]
 save i(vkick) v(m3) v(sense)
-tran 0.25n $&stop_kick 0 0.25n
+tran 0.5n $&stop_kick 0 0.5n
 let kick_pulse = v(m3) - v(sense)
 write osc_kick.raw i(vkick) kick_pulse
 .endc

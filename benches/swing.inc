@@ -1,4 +1,5 @@
-* Trapezoidal integration with a small step, because gear damps a high-Q resonator.
+* Trapezoidal integration with at most 0.5 ns a step (50 points a cycle), because gear damps a
+* high-Q resonator.
 .option method=trap
 .control
 op
@@ -19,7 +20,7 @@ save i(vkick)
 + @n.xdut.xcore.xfol.xmc2.nsg13_lv_nmos[vds] @n.xdut.xcore.xfol.xmc2.nsg13_lv_nmos[vdss]
 let vpulse = 10e-6*lm/kick_area
 alter @vkick[pulse] = [ 0 $&vpulse $&tkick 0.1n 0.1n 1n 1 ]
-tran 0.25n $&stop_settle 0 0.25n
+tran 0.5n $&stop_settle 0 0.5n
 let margin_xamp_xm1 = @n.xdut.xcore.xamp.xm1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xamp.xm1.nsg13_lv_nmos[vdss]
 let margin_xamp_xm2 = @n.xdut.xcore.xamp.xm2.nsg13_lv_nmos[vds] - @n.xdut.xcore.xamp.xm2.nsg13_lv_nmos[vdss]
 let margin_xamp_xmc1 = @n.xdut.xcore.xamp.xmc1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xamp.xmc1.nsg13_lv_nmos[vdss]

@@ -1,5 +1,5 @@
 swing_b: device margins over a settled oscillation, 4 kohm resonator, range B
-.param range_level=1 rm=4k q=100 settle_cycles=400 kick_cycles=500
+.param range_level=1 rm=4k q=100 settle_cycles=300 kick_cycles=500
 .include cells/esscat.spice
 .include benches/resonator.inc
 .include benches/swing.inc

@@ -12,6 +12,7 @@ __all__ = [
     "gain_margin_db",
     "fundamental_amplitude",
     "frequency_from_crossings",
+    "trapezoidal_frequency",
     "envelope",
     "startup_cycles",
     "worst",
@@ -260,6 +261,22 @@ def frequency_from_crossings(t, v, t_start, t_stop):
                            f"between {t_start:g} and {t_stop:g} s, two are needed")
     times = np.array([_crossing(t, centred, 0.0, index) for index in rising])
     return float((times.size - 1) / (times[-1] - times[0]))
+
+
+def trapezoidal_frequency(f_measured, step):
+    """Frequency of an oscillation that trapezoidal integration at a fixed step showed as f_measured.
+
+    The trapezoidal rule keeps the amplitude of an undamped oscillation but advances its phase by
+    2 atan(w step/2) a step instead of w step, so a transient shows it low by about (w step)^2/12.
+    The inverse, tan(pi f step)/(pi step), gives the frequency of the circuit itself.
+    """
+    if not (math.isfinite(f_measured) and f_measured > 0 and math.isfinite(step) and step > 0):
+        raise MeasureError(f"trapezoidal_frequency: {f_measured:g} Hz at a {step:g} s step")
+    angle = math.pi * f_measured * step
+    if angle >= math.pi / 4:
+        raise MeasureError(f"trapezoidal_frequency: a {step:g} s step is too coarse for "
+                           f"{f_measured:g} Hz")
+    return math.tan(angle) / (math.pi * step)
 
 
 def envelope(t, v, f0, t_start=None):

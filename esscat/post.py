@@ -179,7 +179,12 @@ def oscillator():
     final = measure.fundamental_amplitude(time, motional, RESONANCE_HZ, *window)
     drive = measure.fundamental_amplitude(time, settle["v(drive)"], RESONANCE_HZ, *window)
     sense = measure.fundamental_amplitude(time, settle["v(sense)"], RESONANCE_HZ, *window)
-    frequency = measure.frequency_from_crossings(time, motional, *window)
+    # Trapezoidal integration shows the oscillation low by about 1300 ppm at 0.5 ns a step, so
+    # the frequency is corrected with the window's mean step.
+    inside = (time >= window[0]) & (time <= window[1])
+    step = (time[inside][-1] - time[inside][0]) / (np.count_nonzero(inside) - 1)
+    frequency = measure.trapezoidal_frequency(
+        measure.frequency_from_crossings(time, motional, *window), step)
     cycles = measure.startup_cycles(kick["time"], kick["i(vkick)"], RESONANCE_HZ, t_kick,
                                     envelope_final)
 

@@ -2,6 +2,8 @@ import math
 
 import numpy as np
 import pytest
+
+from esscat import measure
 from scipy.optimize import brentq
 
 from esscat.measure import (MeasureError, bandwidth_3db, envelope, frequency_from_crossings,
@@ -230,3 +232,19 @@ def test_worst_rejects_bad_input():
         worst({"tt": 1.0, "ff_cold": math.nan}, "max")
     with pytest.raises(MeasureError, match="sense"):
         worst({"tt": 1.0}, "lower")
+
+
+# TRAPEZOIDAL FREQUENCY
+
+def test_trapezoidal_frequency_undoes_the_known_warping():
+    # tan(pi f h)/(pi h) inverts atan: a 40 MHz tank shows 2 atan(pi 40M h)/(2 pi h)
+    step = 0.5e-9
+    shown = math.atan(math.pi * 40e6 * step) / (math.pi * step)
+    assert 1e6 * (shown / 40e6 - 1) == pytest.approx(-1315, abs=5)
+    assert measure.trapezoidal_frequency(shown, step) == pytest.approx(40e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency, step", [(40e6, 0.0), (-1.0, 1e-9), (40e6, 7e-9)])
+def test_trapezoidal_frequency_refuses_bad_input(frequency, step):
+    with pytest.raises(measure.MeasureError):
+        measure.trapezoidal_frequency(frequency, step)

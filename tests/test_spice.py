@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from esscat.measure import bandwidth_3db, phase_shift_deg, transimpedance_dbohm, value_at
+from esscat.measure import (bandwidth_3db, frequency_from_crossings, phase_shift_deg,
+                            transimpedance_dbohm, trapezoidal_frequency, value_at)
 from esscat.rawfile import read_plot, read_raw
 
 CASES = Path(__file__).parent / "cases"
@@ -110,3 +111,18 @@ def test_resistor_thermal_noise(tmp_path, device):
     density = value_at(noise["frequency"], noise["onoise_spectrum"], 1e6)
     thermal = math.sqrt(4 * BOLTZMANN * (27 + KELVIN) * resistance)
     assert density == pytest.approx(thermal, rel=0.10)
+
+
+# TRAPEZOIDAL RINGING
+
+def test_lc_tank_frequency_after_the_trapezoidal_correction(tmp_path):
+    deck = (CASES / "lc_trap.sp").read_text()
+    (raw,) = run_ngspice(tmp_path, deck, "lc_trap.sp", ["lc_trap.raw"])
+    plot = read_plot(raw)
+    time, voltage = plot["time"], plot["v(top)"]
+    window = (1e-6, 2e-6)
+    inside = (time >= window[0]) & (time <= window[1])
+    step = (time[inside][-1] - time[inside][0]) / (np.count_nonzero(inside) - 1)
+    shown = frequency_from_crossings(time, voltage, *window)
+    assert 1e6 * (shown / 40e6 - 1) == pytest.approx(-1315, abs=100)
+    assert 1e6 * (trapezoidal_frequency(shown, step) / 40e6 - 1) == pytest.approx(0, abs=50)
