@@ -74,7 +74,7 @@ xc2n_11 xn vss cap_cmim w=14.855u l=14.855u
 xc2n_12 xn vss cap_cmim w=14.855u l=14.855u
 
 * RANGE B CAPACITORS
-* C2B is 46 units (15.333 pF), set in simulation for a 12.0 dB range step with range A's parasitics.
+* C2B is 47 units (15.667 pF), set on the extracted core for a range step near 12 dB.
 xc2bp_1 xp bp cap_cmim w=14.855u l=14.855u
 xc2bp_2 xp bp cap_cmim w=14.855u l=14.855u
 xc2bp_3 xp bp cap_cmim w=14.855u l=14.855u
@@ -121,6 +121,7 @@ xc2bp_43 xp bp cap_cmim w=14.855u l=14.855u
 xc2bp_44 xp bp cap_cmim w=14.855u l=14.855u
 xc2bp_45 xp bp cap_cmim w=14.855u l=14.855u
 xc2bp_46 xp bp cap_cmim w=14.855u l=14.855u
+xc2bp_47 xp bp cap_cmim w=14.855u l=14.855u
 xc2bn_1 xn bn cap_cmim w=14.855u l=14.855u
 xc2bn_2 xn bn cap_cmim w=14.855u l=14.855u
 xc2bn_3 xn bn cap_cmim w=14.855u l=14.855u
@@ -167,6 +168,7 @@ xc2bn_43 xn bn cap_cmim w=14.855u l=14.855u
 xc2bn_44 xn bn cap_cmim w=14.855u l=14.855u
 xc2bn_45 xn bn cap_cmim w=14.855u l=14.855u
 xc2bn_46 xn bn cap_cmim w=14.855u l=14.855u
+xc2bn_47 xn bn cap_cmim w=14.855u l=14.855u
 xmb1 bp range vss vss sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u    ; wide, so R_on C2B puts its zero well above bw_b
 xmb2 bn range vss vss sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u    ; matched to xmb1
 

@@ -290,6 +290,10 @@ The runs below are ``signoff sim`` of ac_b at ss_hot on the schematic.
 - With the supply-tracking core bias below, the core runs at less current at ss_hot, and bw_b
   fell to 144.2 MHz. 46 units (step 11.9 dB, z_b 77.83 dBohm at tt) gave 146.7 MHz, and
   138.7 to 153.5 MHz over the 12 mismatch samples.
+- On the extracted core the step came out at 11.6 dB (z_b 77.66 dBohm at tt), because the
+  bottom plates of the switched C2B units add to X in range A. One spare unit a side became C2B
+  (47 units): z_b is 77.80 dBohm at tt extracted (77.97 on the schematic), and bw_b at ss_hot is
+  141.5 MHz extracted and 147.3 MHz on the schematic (``signoff sim`` of ac_b).
 
 Core drops that did not follow the supply
 -----------------------------------------

@@ -141,7 +141,7 @@ def role(column, row):
     inner = row - 1
     if inner == 5:
         return ["C1", "C1", "CD", "CD", "CD", "DD"][distance]
-    if inner in (0, 10) and distance == 5:
+    if inner == 10 and distance == 5:
         return "DV"
     if inner in (4, 6):
         return "C2"
