@@ -7,7 +7,7 @@ op
 * SETTLE
 * The settle run of the oscillator bench, saving V_DS and V_DSsat of the core, follower and sink
 * devices, both halves.
-save i(vkick)
+save i(vkick) v(drive)
 + @n.xdut.xcore.xamp.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xamp.xm1.nsg13_lv_nmos[vdss]
 + @n.xdut.xcore.xamp.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xamp.xm2.nsg13_lv_nmos[vdss]
 + @n.xdut.xcore.xamp.xmc1.nsg13_lv_nmos[vds] @n.xdut.xcore.xamp.xmc1.nsg13_lv_nmos[vdss]
@@ -31,5 +31,5 @@ let margin_xfol_xms1 = @n.xdut.xcore.xfol.xms1.nsg13_lv_nmos[vds] - @n.xdut.xcor
 let margin_xfol_xms2 = @n.xdut.xcore.xfol.xms2.nsg13_lv_nmos[vds] - @n.xdut.xcore.xfol.xms2.nsg13_lv_nmos[vdss]
 let margin_xfol_xmc1 = @n.xdut.xcore.xfol.xmc1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xfol.xmc1.nsg13_lv_nmos[vdss]
 let margin_xfol_xmc2 = @n.xdut.xcore.xfol.xmc2.nsg13_lv_nmos[vds] - @n.xdut.xcore.xfol.xmc2.nsg13_lv_nmos[vdss]
-write osc_swing.raw i(vkick) margin_xamp_xm1 margin_xamp_xm2 margin_xamp_xmc1 margin_xamp_xmc2 margin_xfol_xmf1 margin_xfol_xmf2 margin_xfol_xms1 margin_xfol_xms2 margin_xfol_xmc1 margin_xfol_xmc2
+write osc_swing.raw i(vkick) v(drive) margin_xamp_xm1 margin_xamp_xm2 margin_xamp_xmc1 margin_xamp_xmc2 margin_xfol_xmf1 margin_xfol_xmf2 margin_xfol_xms1 margin_xfol_xms2 margin_xfol_xmc1 margin_xfol_xmc2
 .endc

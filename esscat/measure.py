@@ -1,6 +1,7 @@
 import math
 
 import numpy as np
+from scipy.optimize import brentq
 
 __all__ = [
     "MeasureError",
@@ -263,20 +264,30 @@ def frequency_from_crossings(t, v, t_start, t_stop):
     return float((times.size - 1) / (times[-1] - times[0]))
 
 
-def trapezoidal_frequency(f_measured, step):
-    """Frequency of an oscillation that trapezoidal integration at a fixed step showed as f_measured.
+def trapezoidal_frequency(f_measured, steps):
+    """Frequency of an oscillation that trapezoidal integration showed as f_measured.
 
     The trapezoidal rule keeps the amplitude of an undamped oscillation but advances its phase by
-    2 atan(w step/2) a step instead of w step, so a transient shows it low by about (w step)^2/12.
-    The inverse, tan(pi f step)/(pi step), gives the frequency of the circuit itself.
+    2 atan(w h/2) over a step h instead of w h, so a transient shows it low by about (w h)^2/12.
+    steps holds the time steps of the measuring window (one value for a fixed step). The
+    frequency returned is the w/(2 pi) whose phase advances over those steps add up to the
+    cycles that were counted.
     """
-    if not (math.isfinite(f_measured) and f_measured > 0 and math.isfinite(step) and step > 0):
-        raise MeasureError(f"trapezoidal_frequency: {f_measured:g} Hz at a {step:g} s step")
-    angle = math.pi * f_measured * step
-    if angle >= math.pi / 4:
-        raise MeasureError(f"trapezoidal_frequency: a {step:g} s step is too coarse for "
+    steps = np.atleast_1d(np.asarray(steps, dtype=float))
+    if not (math.isfinite(f_measured) and f_measured > 0):
+        raise MeasureError(f"trapezoidal_frequency: {f_measured:g} Hz is no frequency")
+    if steps.ndim != 1 or steps.size == 0 or not np.all(np.isfinite(steps)) or np.any(steps <= 0):
+        raise MeasureError("trapezoidal_frequency: the steps must be finite and above zero")
+    if math.pi * f_measured * steps.max() >= math.pi / 4:
+        raise MeasureError(f"trapezoidal_frequency: a {steps.max():g} s step is too coarse for "
                            f"{f_measured:g} Hz")
-    return math.tan(angle) / (math.pi * step)
+    counted = 2 * math.pi * f_measured * steps.sum()
+
+    def shortfall(omega):
+        return np.sum(2 * np.arctan(omega * steps / 2)) - counted
+
+    omega = 2 * math.pi * f_measured
+    return brentq(shortfall, omega, 1.5 * omega, xtol=1e-9 * omega) / (2 * math.pi)
 
 
 def envelope(t, v, f0, t_start=None):

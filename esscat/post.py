@@ -180,13 +180,13 @@ def oscillator():
     drive = measure.fundamental_amplitude(time, settle["v(drive)"], RESONANCE_HZ, *window)
     sense = measure.fundamental_amplitude(time, settle["v(sense)"], RESONANCE_HZ, *window)
     # Trapezoidal integration shows the oscillation low by about 1300 ppm at 0.5 ns a step, so
-    # the frequency is corrected with the window's mean step.
+    # the frequency is corrected with the window's own steps.
     inside = (time >= window[0]) & (time <= window[1])
-    step = (time[inside][-1] - time[inside][0]) / (np.count_nonzero(inside) - 1)
     frequency = measure.trapezoidal_frequency(
-        measure.frequency_from_crossings(time, motional, *window), step)
+        measure.frequency_from_crossings(time, motional, *window), np.diff(time[inside]))
+    # Both runs approach the final amplitude from below, so the larger of the two is the nearer.
     cycles = measure.startup_cycles(kick["time"], kick["i(vkick)"], RESONANCE_HZ, t_kick,
-                                    envelope_final)
+                                    max(envelope_final, kick_final))
 
     _emit("startup_cycles", cycles)
     _emit("drive_mv", 1e3 * drive)
@@ -201,6 +201,8 @@ def swing():
     _settled(*measure.envelope(time, plot["i(vkick)"], RESONANCE_HZ), "swing run")
     window = (time[-1] - 40 / RESONANCE_HZ, time[-1])
     _emit("swing_margin_mv", 1e3 * smallest_margin(plot, *window))
+    _emit("swing_drive_mv", 1e3 * measure.fundamental_amplitude(time, plot["v(drive)"],
+                                                               RESONANCE_HZ, *window))
 
 
 COMMANDS = {"ac": ac, "stability": stability, "oscillator": oscillator, "swing": swing}

@@ -244,6 +244,15 @@ def test_trapezoidal_frequency_undoes_the_known_warping():
     assert measure.trapezoidal_frequency(shown, step) == pytest.approx(40e6, rel=1e-9)
 
 
+def test_trapezoidal_frequency_follows_unequal_steps():
+    # half the time at 0.5 ns and half at 0.1 ns shows less warping than 0.5 ns throughout
+    steps = np.array([0.5e-9] * 1000 + [0.1e-9] * 5000)
+    omega = 2 * math.pi * 40e6
+    shown = np.sum(2 * np.arctan(omega * steps / 2)) / (2 * math.pi * steps.sum())
+    assert measure.trapezoidal_frequency(shown, steps) == pytest.approx(40e6, rel=1e-8)
+    assert measure.trapezoidal_frequency(shown, 0.5e-9) > 40e6 * (1 + 500e-6)
+
+
 @pytest.mark.parametrize("frequency, step", [(40e6, 0.0), (-1.0, 1e-9), (40e6, 7e-9)])
 def test_trapezoidal_frequency_refuses_bad_input(frequency, step):
     with pytest.raises(measure.MeasureError):

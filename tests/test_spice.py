@@ -122,7 +122,7 @@ def test_lc_tank_frequency_after_the_trapezoidal_correction(tmp_path):
     time, voltage = plot["time"], plot["v(top)"]
     window = (1e-6, 2e-6)
     inside = (time >= window[0]) & (time <= window[1])
-    step = (time[inside][-1] - time[inside][0]) / (np.count_nonzero(inside) - 1)
     shown = frequency_from_crossings(time, voltage, *window)
     assert 1e6 * (shown / 40e6 - 1) == pytest.approx(-1315, abs=100)
-    assert 1e6 * (trapezoidal_frequency(shown, step) / 40e6 - 1) == pytest.approx(0, abs=50)
+    corrected = trapezoidal_frequency(shown, np.diff(time[inside]))
+    assert 1e6 * (corrected / 40e6 - 1) == pytest.approx(0, abs=30)
