@@ -12,7 +12,17 @@ sys.path.insert(0, ".")
 from esscat.measure import worst  # noqa: E402
 
 CONFIGURATIONS = ("signoff/esscat.limits.toml", "signoff/esscat.toml")
-VIEWS = {"schematic": "schematic", "extracted": "extracted layout", "model": "model"}
+
+# signoff names the view of the cells that stay schematic. tia_core is drawn, and every bench takes
+# its extracted view but these, which read its devices or break its nets and so include its
+# schematic.
+SCHEMATIC_CORE = {"stability_a", "stability_b", "headroom", "noise_a_schematic", "swing_a", "swing_b"}
+
+
+def view(bench, netlist):
+    if netlist == "model":
+        return "model"
+    return "schematic" if bench in SCHEMATIC_CORE else "extracted core"
 
 
 def rows():
@@ -38,11 +48,11 @@ def worst_of(values, row):
 
 def main(path):
     values = defaultdict(dict)
-    views = {}
+    netlists = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
             values[record["row"]][record["where"]] = float(record["value"])
-            views[record["row"]] = VIEWS.get(record["netlist"], record["netlist"])
+            netlists[record["row"]] = record["netlist"]
 
     print("| row | limit | tt | worst | view | run |")
     print("|---|---|---|---|---|---|")
@@ -55,7 +65,8 @@ def main(path):
             continue
         where, value = worst_of(found, row)
         typical = f"{len(found)} samples" if row.get("samples") else f"{found['tt']:.4g}" if "tt" in found else "not run"
-        print(f"| {name} | {limit_text(row)} | {typical} | {value:.4g} ({where}) | {views[name]} | {bench} |")
+        print(f"| {name} | {limit_text(row)} | {typical} | {value:.4g} ({where}) "
+              f"| {view(bench, netlists[name])} | {bench} |")
 
 
 if __name__ == "__main__":
