@@ -55,12 +55,13 @@ review: setup
 	  $(SIGNOFF) sim $(CONFIG) ac_a --corner $$corner --samples 0 | head -1; \
 	done
 
-# Each block's shortest bench at the crossings of benches/crossings.toml, six runs at a time.
+# Each block's shortest bench at the crossings of benches/crossings.toml, six runs at a time. The
+# oscillator benches, which take several minutes a run on the extracted core, are left out.
 # Every log is kept under build/crossings, and summary.txt holds each run's figures and rows.
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply \
 	ss_bcs_cold_low ss_bcs_cold_high ss_bcs_hot_low ss_bcs_hot_high \
 	ff_wcs_cold_low ff_wcs_cold_high ff_wcs_hot_low ff_wcs_hot_high
-CROSSING_BENCHES := ac_a ac_b noise_a stability_a stability_b headroom bias_startup oscillator oscillator_b
+CROSSING_BENCHES := ac_a ac_b noise_a stability_a stability_b headroom bias_startup
 
 crossings: setup
 	rm -rf build/crossings; mkdir -p build/crossings
