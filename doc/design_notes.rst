@@ -254,6 +254,148 @@ degenerated output pair, or an output pair whose tail follows a constant-g_m bra
 density, and in either case a range B low-pass strong enough to bring the gain above 80 MHz
 at ff_cold below 0.5 (t_feedthrough_80m is 1.10 for attempt 5 and 0.40 for the first cut).
 
+The core and the CMFB changed after attempt 5, so it was measured again before the next
+attempts. From here the loop figures are the oscillator bench's probe on the drawn core, run in a
+scratch deck (build/scratch, not committed) that gives the bench's own figures (1.29171 at ss_hot
+for attempt 5, as ``signoff sim`` does). The residual margins are ``signoff sim`` of stability_b,
+which runs on the core's schematic. Each entry gives gain and phase at ss_hot and ff_cold, the
+two ends of the spread.
+
+6. Attempt 5 on the present core. Range B zero-phase gain 1.29 (ss_hot, -29.8 degrees) to 2.64
+   (ff_cold, +21.3 degrees). stability_b keeps 0.58 dB of residual margin at ff_cold and 4.3 dB
+   at ff_hot, pm_loop_deg is 17.6 degrees at ff_cold, and pm_cm_deg is now 60.1 degrees there.
+   oscillator_b starts in 137.6 cycles at ff_cold (84.7 mV of drive), and at ss_hot its kick
+   run is still growing after 500 cycles. Range A gives 1.52 (ss_hot) to 2.99 (ff_cold).
+7. A second range B pole, with attempt 5 otherwise unchanged. Every version lowers
+   t_feedthrough_80m but buys little margin, because the added lag moves the residual loop's
+   crossing down to where its gain is still high, and ss_hot loses the most phase.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - second pole
+        - ss_hot gain, phase
+        - ff_cold gain, phase
+        - margin ff_cold, ff_hot
+        - t_feedthrough_80m
+      * - 600 fF MIM at the pre-amplifier (20 um in place of 8 um)
+        - 0.68, -47
+        - 2.40, +4
+        - 4.2, 7.7 dB
+        - 0.67
+      * - switched 2.4 pF MIM on the drive node
+        - 1.02, -39
+        - 2.69, +13
+        - 2.5, 5.8 dB
+        - 0.78
+      * - switched 5.4 pF MIM on the drive node
+        - 0.73, -49
+        - 2.62, +3
+        - 4.8, 7.6 dB
+        - 0.61
+      * - switched MOS capacitor (20 um by 2 um, four fingers) at the pre-amplifier
+        - 0.85, -42
+        - 2.41, +5
+        - 4.1, 7.5 dB
+        - 0.67
+
+8. A higher range B high-pass corner to win back the phase. R_in of 40 um gave 1.32 at ss_hot
+   (-21 degrees) and 2.16 at ff_cold (+28 degrees) with 1.0 dB of margin. R_in of 30 um with a
+   12 um series MIM gave 1.55 (-26 degrees) and 2.72 (+31 degrees), and the residual loop at
+   ff_cold was unstable (-0.9 dB).
+9. A check of what any shaping can give. The loops of attempt 6 were scaled by ideal filters,
+   each corner moved as rppd times MIM. With the residual loop T of stability_b, a driver
+   changed by F turns the motional loop L into F L (1 + T)/(1 + F T). Applied to the first cut's
+   own driver response, this gives 1.74 at ff_cold with 9.7 dB of margin, against 1.73 and
+   9.74 dB from the benches. Over one to three high-pass and one to three low-pass poles between
+   5 and 120 MHz, with the gain set so that the worst corner keeps 6.5 dB of residual margin,
+   the lowest zero-phase gain over the five corners is at most 1.04 with attempt 5's driver
+   gain spread, 1.19 with a driver gain that holds over corners, and 1.32 with one that falls by
+   1.36 from ss_hot to ff_cold. The residual at ff_cold limits the gain there, and the RC corners,
+   which move by 1.5 between ff and ss, cost 40 to 50 degrees at ss_hot on top of the TIA's own
+   lag. On this core, then, no driver shaping gives range B both the 6 dB margin row and a
+   loop gain near 1.45 at ss_hot, which start-up within 400 cycles needs.
+10. Range B gain only, by a smaller series MIM (6.5, 7 and 7.5 um). The ff_cold margin was 7.7,
+    6.8 and 5.9 dB for a zero-phase gain there of 1.28, 1.46 and 1.63, and ss_hot reached only
+    0.65, 0.71 and 0.76.
+11. A MOS gate capacitor in range B (40 um by 1 um a side, channel switched to vss), R_in of
+    20 um and a 13.5 um series MIM (kept as build/scratch/attempts/c2.spice, not landed). At
+    ff_cold it gives 1.74 with 6.6 dB of margin, where attempt 10 gives 1.46 with 6.8 dB. The
+    shorter R_in also moves the range A high-pass corner from about 2.6 to 8 MHz, which costs
+    range A about 4% of loop gain at ss_hot.
+
+.. list-table:: Attempt 11 (gain and phase from the probe, margins and pm from stability_a and stability_b)
+   :header-rows: 1
+
+   * - corner
+     - A gain, phase
+     - B gain, phase
+     - B margin
+     - B t_feedthrough_80m
+     - B pm_loop, pm_cm
+     - A margin
+   * - tt
+     - 2.18, +8.7
+     - 1.38, -15.5
+     - 28.1 dB
+     - 0.05
+     - 105, 77
+     - 34.1 dB
+   * - ss_cold
+     - 1.66, +0.4
+     - 0.97, -31.4
+     - 35.7 dB
+     - 0.20
+     - 97, 84
+     - 31.6 dB
+   * - ss_hot
+     - 1.45, 0.0
+     - 0.76, -34.6
+     - 38.3 dB
+     - 0.15
+     - 114, 94
+     - 31.7 dB
+   * - ff_cold
+     - 2.79, +18.4
+     - 1.74, +5.8
+     - 6.6 dB
+     - 0.48
+     - 97, 60
+     - 12.8 dB
+   * - ff_hot
+     - 2.36, +17.4
+     - 1.39, +0.4
+     - 10.0 dB
+     - 0.32
+     - 106, 79
+     - 14.5 dB
+
+Every stability row is met in both ranges, with range A's pm_loop_deg at 81.9 degrees or more
+and pm_cm_deg at 72.6 degrees or more. The oscillator runs that were made on attempt 11 are:
+
+=====================  ==========  ========  ==========
+run                    cycles      drive     frequency
+=====================  ==========  ========  ==========
+oscillator, tt         160.7       43.0 mV   +866 ppm
+oscillator, ss_hot     341.1       36.6 mV   -180 ppm
+oscillator_b, tt       about 452   58.8 mV
+oscillator_b, ff_cold  247.3       78.9 mV   -117 ppm
+=====================  ==========  ========  ==========
+
+At tt in range B the kick run was still growing after 500 cycles, so the bench gave no figure.
+The settle run there reaches 90% of its final amplitude near 452 cycles. At ss_cold and ss_hot
+the range B loop gain is below 1, so the 4 kohm resonator does not oscillate. The driver's own
+devices keep at least 73 mV of V_DS - V_DSsat in both ranges at every corner and at ff, 125 C,
+1.08 V. ac_b keeps 136 MHz at ss_hot, and power is 4.88 mW at tt. The range A oscillator at
+ss_cold, ff_cold and ff_hot, its mismatch samples, oscillator_b at ff_hot and both swing benches
+were not run on attempt 11.
+
+Attempt 11 raises the range B loop gain over the first cut at tt (1.38 against 0.41) and at the
+ss corners, and matches it at the ff corners, but it misses range B start-up at tt and does not
+oscillate at ss. It therefore did not land either. Attempt 9 points at the core rather than the
+driver: the residual comes from C_dum's MIM corner against the fixed 1 pF electrode, and a
+range B resonator of 4 kohm makes it four times the range A share.
+
 Bench pitfalls
 --------------
 
