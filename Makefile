@@ -43,13 +43,14 @@ layout-picture: layout
 oscillator: setup
 	$(SIGNOFF) sim $(CONFIG) oscillator --corner tt
 
-# Residual feedthrough at plus and minus 20% of C_dum, set through the bench electrode, at tt and
-# ff_cold, then headroom and the follower figures at every corner.
-review: setup
-	for corner in tt ff_cold; do \
-	  $(SIGNOFF) sim $(CONFIG) stability_a --corner $$corner -j 2 --at electrode=0.8e-12,1.2e-12; \
-	  $(SIGNOFF) sim $(CONFIG) stability_b --corner $$corner -j 2 --at electrode=0.8e-12,1.2e-12; \
-	done
+# Residual feedthrough with C_dum 20% high and low against the bench electrode, at tt and at
+# ff_cold (whose thin MIM already leaves C_dum at 0.9 pF), then headroom and the follower figures
+# at every corner.
+review: setup layout
+	$(SIGNOFF) sim $(CONFIG) stability_a --corner tt -j 2 --at electrode=0.8333e-12,1.25e-12
+	$(SIGNOFF) sim $(CONFIG) stability_b --corner tt -j 2 --at electrode=0.8333e-12,1.25e-12
+	$(SIGNOFF) sim $(CONFIG) stability_a --corner ff_cold -j 2 --at electrode=0.75e-12,1.125e-12
+	$(SIGNOFF) sim $(CONFIG) stability_b --corner ff_cold -j 2 --at electrode=0.75e-12,1.125e-12
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) headroom --corner $$corner --samples 0 | head -1; \
 	  $(SIGNOFF) sim $(CONFIG) ac_a --corner $$corner --samples 0 | head -1; \
