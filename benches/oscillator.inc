@@ -37,11 +37,13 @@ meas tran ilow min i(vkick) from=$&from_settle to=$&stop_settle
 write osc_settle.raw i(vkick) v(drive) v(sense)
 
 * KICK
-* 1% of the settled current, then count cycles.
+* 1% of the settled current, then count cycles. The kick run counts envelope cycles only, so it
+* takes 1 ns a step (25 points a cycle), which moved start-up by under 2% at tt and ss_hot against
+* 0.5 ns. The frequency comes from the settle run.
 let vpulse = 0.01*(ihigh - ilow)/2*lm/kick_area
 alter @vkick[pulse] = [ 0 $&vpulse $&tkick 0.1n 0.1n 1n 1 ]
 save i(vkick) v(m3) v(sense)
-tran 0.5n $&stop_kick 0 0.5n
+tran 1n $&stop_kick 0 1n
 let kick_pulse = v(m3) - v(sense)
 write osc_kick.raw i(vkick) kick_pulse
 .endc
