@@ -4,8 +4,12 @@ Design review
 The plan was reviewed against the specification before any circuit was drawn up, by hand
 calculation and without simulation. The first table keeps its findings with the fix that went
 into the plan and what was run on the first-cut transistor circuit. The second table holds the
-cases of a second reading of the plan. Figures are from the schematic, from the ``signoff run``
-of the commit that carries this file unless a ``make review`` run is named.
+cases of a second reading of the plan. Both record the first cut as it stood, from the
+``signoff run`` of that cut on the schematic. The later tables hold the review of the first cut,
+the review of the plan's second revision and the review of the changes built since, each with
+what was run on the present circuit. Their figures name their bench and view: extracted means the
+drawn core from ``make layout`` with its capacitance-only extraction, the other blocks on their
+schematics.
 
 First review
 ------------
@@ -90,7 +94,9 @@ First review
      - MIM area too small for a common centroid array.
      - minor
      - 0.5 pF units with a dummy ring, core near 250 x 300 um.
-     - Not run: the core is not drawn yet (pending).
+     - Drawn (``signoff run signoff/tia_core.toml``): 14 x 13 units of 0.333 pF with the dummy ring,
+       core 107,055 um2 (about 309 x 344 um), larger than the estimate because the 4 pF coupling
+       and 1 pF bias capacitors sit beside the array.
 
 Second reading
 --------------
@@ -124,3 +130,231 @@ Second reading
        16 uA, 32.9 uA at ss_cold) hold the reference to the conducting state. With the start-up
        circuit removed the bias still started at every corner, because of leakage in the kit
        models, so the dead state itself could not be simulated.
+
+Review of the first cut
+-----------------------
+
+The first cut was read and its benches run at single corners. Each case below has the fix that
+went into the plan's second revision and what the present circuit gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - what was run and what it gave
+   * - V1
+     - Range B does not sustain the 4 kohm resonator at tt, ss_cold or ss_hot. The zero-phase loop
+       gain is 0.45 at tt.
+     - serious
+     - Band-pass range B driver, phase of TIA and driver within 30 degrees at 40 MHz, zero-phase
+       loop gain at least 1.6 at every corner.
+     - Not met. The oscillator_b bench now prints the zero-phase loop gain and the phase of TIA
+       and driver at 40 MHz from a Tian probe at the drive pin. With the first-cut driver on the
+       extracted core range B oscillates only at ff_cold and ff_hot. Eleven driver attempts are
+       in the design notes. The best two: c1 oscillated at every corner but left 0.35 dB of
+       residual margin at ff_cold, and c2 met every stability row but took 452 cycles at tt and
+       did not oscillate at the ss corners. Listed as open with that analysis.
+   * - V2
+     - bw_b has no margin for mismatch or extraction (121.5 MHz at ss_hot).
+     - serious
+     - C1 of 0.667 pF (two MIM units) with C2 and C2B scaled.
+     - ``signoff sim`` of ac_b at ss_hot: 147.3 MHz on the schematic and 141.5 MHz extracted, and
+       138.4 to 146.7 MHz over the 12 samples of bw_b_mismatch (extracted), against 120.
+   * - V3
+     - Devices leave saturation under mismatch at ss_hot, and five sit within 20 mV.
+     - serious
+     - 40 mV at every corner, saturated in 12 samples at ss_hot and ff_hot, both halves listed.
+     - headroom bench (schematic): every TIA and CMFB device keeps 44.7 mV or more at the five
+       corners and 51.4 mV at ff, 125 C, 1.08 V, and stays saturated in the 12 samples (39.2 mV
+       at ss_hot, 17.9 mV at ff_hot on the core cascode). The whole-circuit figure is set by the first-cut driver (17.7 mV at ff_hot, 1.6 mV at
+       ff, 125 C, 1.08 V, -14.8 mV in one ff_hot sample), which is listed as open.
+   * - V4
+     - The capacitive-loop margin came from a probe on one half, which measures neither mode.
+     - moderate
+     - Both follower inputs broken at once, driven in antiphase and in phase.
+     - stability_a and stability_b print pm_loop_dm_deg and pm_loop_cm_deg, and pm_loop_deg is
+       the smaller. The first cut gave 74.7 to 112.9 degrees (differential, A), 100.2 to 121.4
+       (differential, B) and 79.6 to 109.2 (common mode). The present circuit gives 79.3 to 128.3 degrees (differential, A), 103.0 to 130.0
+       (differential, B) and 94.3 to 117.0 and 97.5 to 111.5 (common mode, A and B). The formula is tested in pytest on
+       tests/cases/tian_two_sided.sp, whose differential and common-mode loop gains are known.
+   * - V5
+     - The TIA rows carried the residual feedthrough loop, because the bench's 1 pF went to the
+       live drive pin.
+     - moderate
+     - Drive pin held at AC ground by 10 nF in the TIA benches, residual loop judged by its own
+       rows.
+     - The ac benches also print the response with the drive pin live. At ss_hot bw_b is
+       141.5 MHz with the loop open and 145.2 MHz with it closed (extracted), so the fixture makes
+       no row easier. gm_feedthrough_a and gm_feedthrough_b hold the residual loop at 6 dB: 11.3 dB (A) and 9.6 dB (B) at ff_cold, the worst corners (schematic core).
+   * - V6
+     - The range B deck titles read ac_a and stability_a.
+     - minor
+     - Each deck's title names its own bench.
+     - Done. benches/core_schematic.py refuses a deck whose title does not name it.
+
+Review of the second revision
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - what was run and what it gave
+   * - P1
+     - At ff, 125 C, 1.08 V the constant-gm core and driver currents leave the input devices out
+       of saturation (core input device -25 mV).
+     - serious
+     - Core and driver drops track VDD. The crossing is kept as the rows headroom_low_supply and
+       z_a_low_supply.
+     - The vicm replica is fed from vdd through an rppd, so the core current is
+       (vdd - vicm)/R_V. headroom at ff_hot with vdd 1.08 V: every TIA device 51.4 mV or more
+       (schematic). z_a there is 64.60 dBohm (extracted). The first-cut driver still misses 40 mV there (1.6 mV), listed as open.
+   * - P2
+     - The band-pass centre moves with the rppd-MIM corners, so the slow corners lag 31 to 45
+       degrees and the zero-phase loop gain at ss_cold is 1.03 to 1.18.
+     - serious
+     - Driver gain from a resistor ratio, centre above 40 MHz, study redone per corner.
+     - Not met, see V1. doc/driver_study.py redoes the study per corner from the measured
+       TIA responses, and its output is in doc/driver_study.txt.
+   * - P3
+     - The range B bandwidth scales as 1/(C1 + C_A), not 1/C1.
+     - serious
+     - C1 near 0.6 to 0.7 pF, one MIM unit dividing C1, C2, C2B and C_dum.
+     - The unit is 14.855 um square (0.3334 pF with its perimeter). C1 is 2 units, C2 12, C2B 47
+       and C_dum 3. bw_b as in V2.
+   * - P4
+     - X swings about 107 mV peak at tt, so the core and sink devices may leave saturation every
+       cycle and the TIA, not the driver, sets the amplitude.
+     - moderate
+     - The oscillator benches print the smallest margin over a settled cycle.
+     - swing_a and swing_b run the oscillator's settle run on the core's schematic and print
+       swing_margin_mv and the drive they saw (swing_drive_mv). Range A: 39.8 mV at tt, 22.6 at ss_cold, -15.0 at ss_hot, 7.1 at ff_cold and -135.1 at
+       ff_hot, with 19 to 50 mV of drive. Range B: 54.0 mV at ff_cold and -60.4 at ff_hot. The
+       TIA therefore limits first at the hot corners (see Q1).
+
+Review of the changes to the second revision
+--------------------------------------------
+
+The circuit as built departs from the second revision in the core bias, the MIM array, the
+sinks, the CMFB, the driver and the benches. A reviewer who had no part in it was given the
+specification, the plan and a summary of those changes, and rebuilt one side of the core in
+scratch decks from the kit's models to break it. Its cases are below, with what the project's
+own benches give.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - id
+     - failing case
+     - severity
+     - fix proposed
+     - what was run and what it gave
+   * - Q1
+     - In range A the TIA limits before the driver. With C1 at 0.667 pF, X swings about 4 mV per mV
+       of drive, and at ff_hot the follower has only about 60 mV of DC margin, because its gate
+       sits 0.1 vdd + 0.2 vicm above outp. Over a settled cycle the follower reaches -128 mV at
+       34 mV of drive, and the sink cascode at ss_hot -31 mV.
+     - serious
+     - Centre X in its window at every corner with a replica of the follower stack referred to
+       vocm, and hold the drive between 10 and about 20 mV.
+     - Confirmed. swing_a (schematic) with the first-cut driver: -15.0 mV at ss_hot (28.0 mV of drive) and -135.1 mV at ff_hot (49.7 mV of drive). Not fixed. The X window
+       at 1.08 V holds about 110 mV peak-to-peak, so the fix needs both a centred X and a drive
+       amplitude held within a factor of two over corners, which the limiting pair on a
+       constant-gm tail does not give. Listed as open.
+   * - Q2
+     - The sink has 24 mV of DC margin at ss_hot and 16 mV at ss, bcs passives, 1.08 V, 125 C.
+     - moderate
+     - Raise the sink cascode gate at the slow corners.
+     - Not reproduced on the circuit: the headroom bench gives the sink 45.4 mV and its cascode
+       44.7 mV at ss_hot (schematic). The crossing is in the crossings table below.
+   * - Q3
+     - The Z spread is wider now that A0 = g_m R_L is not held. The crossings do not cancel, and
+       about 63.8 dBohm is expected at ss, bcs passives, 1.08 V, 125 C.
+     - moderate
+     - Feed the replica from the constant-gm current again and keep the drop tracking VDD by
+       other means. Keep the 1.08 V, 125 C crossings as rows.
+     - Confirmed in part (``make crossings`` runs, extracted): z_a is 64.12 dBohm and z_b
+       75.58 dBohm at ss, bcs, 1.08 V, 125 C, and z_b 75.97 dBohm at ss, bcs, 1.08 V, -40 C,
+       against 76. The spread over corners and crossings, 75.58 to 79.57 dBohm in range B, is
+       wider than the 4 dB window, so no re-centring mends it. Not fixed. Listed as open.
+   * - Q4
+     - The range B candidate's extra 160 ohm doubles the drive and overdrives the TIA output
+       (follower -66 mV at ff_hot with 38 mV of drive).
+     - serious
+     - Drop the series load, take the range B gain in the pre-amplifier, keep the range B drive at
+       or below range A's.
+     - Not built: the candidate with the extra load (c1) was not committed, because it also
+       failed the residual-loop rows. The first-cut range B drive gives -60.4 mV at ff_hot.
+   * - Q5
+     - The range A bypass PMOS of the driver input may not switch on at ss, -40 C, 1.08 V if its
+       channel sits at 0.6 V or lower.
+     - minor
+     - Place it at 0.75 V or higher, or use a transmission gate.
+     - Not built: the bypass is part of candidates c1 and c2 only, which were not committed.
+   * - Q6
+     - The trapezoidal frequency correction assumed a fixed 0.5 ns step, and overcorrects where
+       ngspice cuts the step.
+     - minor
+     - Correct from the run's own steps.
+     - Fixed. measure.trapezoidal_frequency solves for the frequency whose phase advances over
+       the window's own steps add up to the cycles counted. pytest covers a fixed and a mixed step
+       and an ngspice LC tank, which reads -1311 ppm raw and within 30 ppm after correction.
+   * - Q7
+     - The swing margins come from a schematic run, whose amplitude may differ from the extracted
+       oscillator's.
+     - minor
+     - Take them from the extracted run, or require the two drives to agree within 5%.
+     - swing_a and swing_b now print the drive they saw (swing_drive_mv) beside the extracted
+       oscillator's drive_mv. At tt swing_a saw 33.6 mV of drive and the extracted oscillator 33.7 mV. The extracted core renumbers its devices, so V_DSsat cannot be
+       read there.
+   * - Q8
+     - The 300-cycle settle run does not fully settle at a loop gain of 1.6, so startup_cycles
+       reads 4 to 11 cycles short.
+     - minor
+     - Start the settle run at 30% or more of the final amplitude, or run it until it settles.
+     - The settle run starts from a 10 uA motional step, 29% (range A, ff_hot) to 60% of the
+       final current. start-up is now counted against the larger of the settle and kick runs'
+       final amplitudes, and either run that still moves by more than 2% over its last 20 cycles
+       fails the bench.
+
+Residual loop with C_dum 20% high and low
+-----------------------------------------
+
+``make review`` sets the bench electrode so that C_dum is exactly 20% high and low against it,
+on top of the corner's own MIM value. stability_a and stability_b, schematic core:
+
+========  ==============  =================  =================
+corner    C_dum           gm_feedthrough A   gm_feedthrough B
+========  ==============  =================  =================
+tt        20% high        20.7 dB            33.9 dB
+tt        20% low         7.3 dB             6.3 dB
+ff_cold   20% high        17.8 dB            30.5 dB
+ff_cold   20% low         4.8 dB             2.9 dB
+========  ==============  =================  =================
+
+Every loop stays stable and pm_loop and pm_cm keep 45 degrees or more, but at ff_cold with C_dum
+20% low the residual loop has only 4.8 dB (A) and 2.9 dB (B) of margin, short of the plan's 6 dB.
+
+Crossings
+---------
+
+``make crossings`` ran ac_a, ac_b, noise_a, stability_a, stability_b, headroom and bias_startup
+at the ten crossings of benches/crossings.toml (core extracted for ac and noise, schematic for
+stability and headroom). The oscillator benches were not run there. Every figure was met except:
+
+- z_b 75.58 dBohm at ss, bcs passives, 1.08 V, 125 C and 75.97 dBohm at ss, bcs, 1.08 V, -40 C
+  (z_a 64.12 and 64.40 dBohm), against 76 (Q3, listed as open);
+- the first-cut driver's headroom, down to 1.6 mV at ff, 125 C, 1.08 V (bcs and wcs passives)
+  and 9.2 mV at ss, bcs, 1.08 V, 125 C, and the CMFB tail at 31.3 mV there (listed as open).
+
+Stability kept 60 degrees or more and the residual loop 11.9 dB or more at every crossing. Noise
+was at most 4.70 pA/rtHz (ss, bcs, 1.08 V, 125 C) and bw_b at least 147 MHz.
