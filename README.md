@@ -8,11 +8,13 @@ A band-limited limiting driver closes the loop through the resonator, so the who
 oscillates at the resonator's series resonance. It gives 66 dBohm in range A and 78 dBohm in
 range B from 1.08 to 1.32 V and -40 to 125 C.
 
-The circuit is a first cut in transistors (sg13_lv devices, rppd, rhigh and cap_cmim). With
-the resonator in range A it oscillates at every corner. Range B meets its transimpedance,
-bandwidth and stability rows, but it does not yet sustain a 4 kohm resonator at tt, ss_cold or
-ss_hot. The core is not drawn yet, and the Verilog-A model and the datasheet are not written
-yet. Every open item is listed in `signoff/pending`.
+The circuit is built in transistors (sg13_lv devices, rppd, rhigh and cap_cmim), and its core
+(core_amp, follower and load with their MIM array) is drawn by `layout/tia_core.py`, passes the
+kit's DRC and LVS, and every row but those noted below runs on its capacitance-only extraction.
+Range A oscillates with its 1 kohm resonator at every corner. Range B meets its transimpedance,
+bandwidth and stability rows, but it sustains a 4 kohm resonator only at the fast corners. The
+Verilog-A model and the datasheet are not written yet. Every open item is listed in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -42,41 +44,55 @@ yet. Every open item is listed in `signoff/pending`.
 ## Results
 
 The table below was written by `doc/results.py` from the values of `signoff run
-signoff/esscat.toml` on the circuits of this commit (schematic view, five locked corners, twelve
-mismatch samples at tt for the two mismatch rows). The worst column gives the value nearest the
-limit and where it was met, and the run column names the bench. The two stretch rows gate
-nothing, and the last five rows are the project's own. startup_b and oscillation_b have no value
-because range B does not oscillate with a 4 kohm resonator at tt, ss_cold or ss_hot (see
-`signoff/pending`). No row has been run on an extracted layout yet.
+signoff/esscat.toml` on the circuits of this commit (five locked corners,
+twelve mismatch samples at tt for z_a and z_b, six for start-up, twelve at ss_hot for bw_b and
+twelve at ss_hot and ff_hot for headroom). The oscillator kick run then took 0.5 ns a step; it now
+takes 1 ns, which moved start-up by under 2% in the checks recorded in the oscillator bench. The
+view column says whether tia_core was extracted or simulated from its schematic: the stability,
+headroom and noise_a_schematic benches use the schematic, because they break or read nets and
+devices inside the core. The other blocks are schematics throughout. The two stretch rows gate
+nothing, and the rows after bias_startup are the project's own. The drawn core alone
+(`signoff run signoff/tia_core.toml`) passes DRC and LVS, meets core_z_a (65.4 to 66.6 dBohm)
+and has an area of 107,055 um2.
 
 | row | limit | tt | worst | view | run |
 |---|---|---|---|---|---|
-| z_a | at least 64 and at most 68 dBohm | 65.99 | 65.12 (ff_hot) | schematic | ac_a |
-| z_a_mismatch | at least 64 and at most 68 dBohm | 12 samples | 66.33 (tt sample 7) | schematic | ac_a |
-| z_b | at least 76 and at most 80 dBohm | 77.99 | 77.07 (ff_hot) | schematic | ac_b |
-| z_b_mismatch | at least 76 and at most 80 dBohm | 12 samples | 78.37 (tt sample 7) | schematic | ac_b |
-| bw_a | at least 400 MHz | 595.4 | 478.1 (ss_hot) | schematic | ac_a |
-| bw_b | at least 120 MHz | 187.4 | 123.3 (ss_hot) | schematic | ac_b |
-| phase_a | at most 12 deg | 3.453 | 6.339 (ss_cold) | schematic | ac_a |
-| noise_a | at most 6 pA/rtHz | 3.189 | 3.777 (ff_hot) | schematic | noise_a |
-| noise_a_schematic | at most 6 pA/rtHz | 3.189 | 3.777 (ff_hot) | schematic | noise_a_schematic |
-| pm_loop_a | at least 45 deg | 109 | 87.29 (ff_hot) | schematic | stability_a |
-| pm_loop_b | at least 45 deg | 101.3 | 72.84 (ff_hot) | schematic | stability_b |
-| pm_cm_a | at least 45 deg | 107.1 | 88.99 (ff_cold) | schematic | stability_a |
-| pm_cm_b | at least 45 deg | 96.59 | 76.03 (ff_cold) | schematic | stability_b |
-| startup | at most 400 cycles | 137.4 | 249.1 (ss_cold) | schematic | oscillator |
-| oscillation | at least 10 mV | 33.82 | 19.39 (ss_cold) | schematic | oscillator |
-| oscillation_tt | at least -5000 and at most 5000 ppm | -155.7 | -155.7 (tt) | schematic | oscillator |
-| power | at most 10 mW | 4.667 | 4.667 (tt) | schematic | power |
-| bias_startup | at most 10 us | 0 | 0.05582 (ss_cold) | schematic | bias_startup |
+| z_a | at least 64 and at most 68 dBohm | 66.07 | 65.4 (ff_hot) | extracted core | ac_a |
+| z_a_mismatch | at least 64 and at most 68 dBohm | 12 samples | 66.32 (tt sample 9) | extracted core | ac_a |
+| z_b | at least 76 and at most 80 dBohm | 77.79 | 77.05 (ff_hot) | extracted core | ac_b |
+| z_b_mismatch | at least 76 and at most 80 dBohm | 12 samples | 77.68 (tt sample 1) | extracted core | ac_b |
+| bw_a | at least 400 MHz | 554.7 | 419.9 (ss_hot) | extracted core | ac_a |
+| bw_b | at least 120 MHz | 216.6 | 141.5 (ss_hot) | extracted core | ac_b |
+| phase_a | at most 12 deg | 1.492 | 2.873 (ss_cold) | extracted core | ac_a |
+| noise_a | at most 6 pA/rtHz | 3.681 | 4.216 (ff_hot) | extracted core | noise_a |
+| noise_a_schematic | at most 6 pA/rtHz | 3.76 | 4.326 (ff_hot) | schematic | noise_a_schematic |
+| pm_loop_a | at least 45 deg | 90.3 | 79.29 (ss_cold) | schematic | stability_a |
+| pm_loop_b | at least 45 deg | 99.38 | 97.51 (ss_cold) | schematic | stability_b |
+| pm_cm_a | at least 45 deg | 86.18 | 73.18 (ff_cold) | schematic | stability_a |
+| pm_cm_b | at least 45 deg | 77.76 | 61.39 (ff_cold) | schematic | stability_b |
+| startup | at most 400 cycles | 146.8 | 303.8 (ss_hot) | extracted core | oscillator |
+| oscillation | at least 10 mV | 33.68 | 19.02 (ss_cold) | extracted core | oscillator |
+| oscillation_tt | at least -5000 and at most 5000 ppm | 713.1 | 713.1 (tt) | extracted core | oscillator |
+| power | at most 10 mW | 4.567 | 4.567 (tt) | extracted core | power |
+| bias_startup | at most 10 us | 0 | 0 (tt) | extracted core | bias_startup |
 | model_bandwidth | at most 15 % | not measured | not measured | | model |
-| noise_a_stretch | at most 4 pA/rtHz | 3.189 | 3.777 (ff_hot) | schematic | noise_a |
-| bw_a_stretch | at least 600 MHz | 595.4 | 478.1 (ss_hot) | schematic | ac_a |
-| bias_conducting | at most 5 % | 0.1371 | 0.141 (ss_cold) | schematic | bias_startup |
-| bias_reference | at least 16 uA | 51.17 | 32.9 (ss_cold) | schematic | bias_startup |
+| noise_a_stretch | at most 4 pA/rtHz | 3.681 | 4.216 (ff_hot) | extracted core | noise_a |
+| bw_a_stretch | at least 600 MHz | 554.7 | 419.9 (ss_hot) | extracted core | ac_a |
+| bias_conducting | at most 5 % | 0.1609 | 0.1663 (ss_cold) | extracted core | bias_startup |
+| bias_reference | at least 16 uA | 51.17 | 32.9 (ss_cold) | extracted core | bias_startup |
 | startup_b | at most 400 cycles | not measured | not measured | | oscillator_b |
 | oscillation_b | at least 10 mV | not measured | not measured | | oscillator_b |
-| headroom | at least 0 mV | 60.48 | 2.671 (ss_hot) | schematic | headroom |
+| oscillation_b_tt | at least -5000 and at most 5000 ppm | not measured | not measured | | oscillator_b |
+| startup_mismatch | at most 400 cycles | 6 samples | 173.3 (tt sample 4) | extracted core | oscillator |
+| startup_b_mismatch | at most 400 cycles | not measured | not measured | | oscillator_b |
+| bw_b_mismatch | at least 120 MHz | 12 samples | 138.4 (ss_hot sample 7) | extracted core | ac_b |
+| gm_feedthrough_a | at least 6 dB | 35.41 | 11.33 (ff_cold) | schematic | stability_a |
+| gm_feedthrough_b | at least 6 dB | 31.53 | 9.614 (ff_cold) | schematic | stability_b |
+| headroom | at least 0 mV | 65.57 | 17.69 (ff_hot) | schematic | headroom |
+| headroom_margin | at least 40 mV | 65.57 | 17.69 (ff_hot) | schematic | headroom |
+| headroom_low_supply | at least 40 mV | not run | 1.643 (ff_hot vdd=1.08) | schematic | headroom |
+| z_a_low_supply | at least 64 and at most 68 dBohm | not run | 64.6 (ff_hot vdd=1.08) | extracted core | ac_a |
+| headroom_mismatch | at least 0 mV | 24 samples | -14.8 (ff_hot sample 6) | schematic | headroom |
 
 ## Using it
 
@@ -84,11 +100,13 @@ Two commands do all the set-up (Python packages from `requirements.txt`):
 
 - `make oscillator` runs the whole circuit on the 40 MHz, Q 100, 1 kohm resonator at typical and
   prints its figures (about a minute and a half).
-- `make test` runs the measurement tests (pytest), then `signoff run signoff/esscat.toml`, whole,
-  then prints `signoff/pending`. This is the command that CI runs.
+- `make test` draws the core, runs the measurement tests (pytest), then `signoff run` whole on
+  `signoff/tia_core.toml` and `signoff/esscat.toml`, then prints `signoff/pending`. This is the
+  command that CI runs.
 
-`make review` repeats the recorded runs of the design review (residual feedthrough at plus and
-minus 20%, headroom at every corner).
+`make review` repeats the recorded runs of the design review (residual feedthrough with C_dum 20%
+high and low, headroom at every corner), and `make crossings` runs each block's shortest bench at
+the crossings of the corners (benches/crossings.toml).
 
 `make layout` draws the analog core from the kit's PCells with `layout/tia_core.py` and writes
 `build/gds/tia_core.gds`, which is never committed. `signoff run signoff/tia_core.toml` then checks
