@@ -547,3 +547,26 @@ Over the 12 mismatch samples the worst TIA or CMFB device is the sink cascode at
 ss_hot, the core cascode at 17.9 mV at ff_hot and the follower at 44.9 mV at ff, 125 C, 1.08 V.
 The CMFB loop keeps at least 61.6 degrees (pm_cm_b at ff_cold, 61.7 with the series master
 before the boost) and the capacitive loop at least 79.3 degrees. z_a at tt stays at 65.86 dBohm and z_b at 77.83 dBohm.
+
+Benches on the extracted core
+-----------------------------
+
+- The ac benches read the follower gate and X as ``v(xdut.xcore.xfol.gp)``. On the flat extracted
+  core these nets are ``xfol_gp`` and ``xfol_xp`` inside ``xcore``, and signoff does not rewrite a
+  name two levels down, so the write failed. The ac benches now use the flat names, and a design
+  run on the schematic needs a configuration without the layout key.
+- The extracted core renumbers its devices (one line a finger), so ``@n...[vds]`` probes cannot
+  reach them. headroom, swing_a and swing_b run on the core's schematic through
+  benches/core_schematic.py, which includes the schematic ahead of the netlist and prints a node
+  that only the schematic has.
+- A stability-bench wire load written as ``cwxp xfol.xp 0 60f`` made a new top-level node instead of
+  reaching X, because ngspice takes no hierarchical node names in element lines. The estimate was
+  dropped, since X carries at least 4 pF of C2.
+- The extracted oscillator run took about 20 minutes at 0.25 ns a step (about 450 MOS fingers
+  against 80 devices on the schematic), which did not fit CI. The settle run now takes 0.5 ns a
+  step and the kick run 1 ns (start-up moved by under 2% at tt and ss_hot). At 0.5 ns the
+  trapezoidal rule showed the oscillation about 1300 ppm low (+673 ppm at 0.25 ns against -369 ppm
+  at 0.5 ns on the schematic at tt), so the frequency is corrected from the window's own steps
+  (+949 ppm at tt, schematic).
+- The planted layout fault stopped applying after the array map gained a C2B unit a side, and the
+  whole fault check failed. The patch now follows the new map line.
