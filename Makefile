@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/esscat.toml
 CORE_CONFIG := signoff/tia_core.toml
 
-.PHONY: setup test pytest signoff oscillator review crossings pending layout layout-picture clean
+.PHONY: setup test pytest signoff oscillator review crossings pending layout layout-picture model clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -11,7 +11,7 @@ setup:
 # TESTS AND SIGN-OFF
 # Both configurations run whole. Their verdicts are kept, and the pending list is printed
 # whatever they were.
-test: setup layout
+test: setup layout model
 	$(PYTHON) -m pytest
 	status=0; \
 	$(SIGNOFF) run $(CORE_CONFIG) || status=$$?; \
@@ -21,7 +21,7 @@ test: setup layout
 pytest: setup
 	$(PYTHON) -m pytest
 
-signoff: layout
+signoff: layout model
 	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
@@ -39,14 +39,20 @@ layout:
 layout-picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py build/gds/tia_core.gds doc/tia_core_layout.png
 
+# MODEL
+# The Verilog-A model is compiled on every run and its .osdi stays in build/.
+model:
+	mkdir -p build/osdi
+	openvaf model/esscat.va -o build/osdi/esscat.osdi
+
 # DESIGN RUNS
-oscillator: setup
+oscillator: setup model
 	$(SIGNOFF) sim $(CONFIG) oscillator --corner tt
 
 # Residual feedthrough with C_dum 20% high and low against the bench electrode, at tt and at
 # ff_cold (whose thin MIM already leaves C_dum at 0.9 pF), then headroom and the follower figures
 # at every corner.
-review: setup layout
+review: setup layout model
 	$(SIGNOFF) sim $(CONFIG) stability_a --corner tt -j 2 --at electrode=0.8333e-12,1.25e-12
 	$(SIGNOFF) sim $(CONFIG) stability_b --corner tt -j 2 --at electrode=0.8333e-12,1.25e-12
 	$(SIGNOFF) sim $(CONFIG) stability_a --corner ff_cold -j 2 --at electrode=0.75e-12,1.125e-12
@@ -64,7 +70,7 @@ CROSSINGS := ss_cold_high_supply ff_hot_low_supply \
 	ff_wcs_cold_low ff_wcs_cold_high ff_wcs_hot_low ff_wcs_hot_high
 CROSSING_BENCHES := ac_a ac_b noise_a stability_a stability_b headroom bias_startup
 
-crossings: setup
+crossings: setup model
 	rm -rf build/crossings; mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
 	  xargs -P 6 -n 2 sh -c '$(SIGNOFF) sim benches/crossings.toml $$1 --corner $$0 --samples 0 \
