@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/esscat.toml
 CORE_CONFIG := signoff/tia_core.toml
 
-.PHONY: setup test pytest signoff oscillator review crossings pending layout layout-picture model clean
+.PHONY: setup test pytest signoff oscillator review crossings pending layout layout-picture model schematic-view datasheet plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -79,6 +79,23 @@ crossings: setup model
 	  grep -E "^$$bench $$corner|^row " build/crossings/$$corner-$$bench.log || \
 	    echo "$$bench $$corner: no result, see build/crossings/$$corner-$$bench.log"; \
 	done; done | tee build/crossings/summary.txt
+
+# DATASHEET
+# The schematic view runs every corner bench on the schematics, without mismatch samples. The
+# benches that always include the core's schematic are left out, because the extracted run has them.
+SCHEMATIC_BENCHES := ac_a ac_b noise_a stability_a stability_b oscillator oscillator_b power bias_startup
+
+schematic-view: setup model
+	$(SIGNOFF) sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic --samples 0 -j 4 --out build/views/schematic
+
+# Rewrites the results table of doc/datasheet.md from the last `make signoff` and `make schematic-view`.
+datasheet:
+	$(PYTHON) doc/datasheet.py build/signoff/esscat build/views/schematic
+
+# Only the plots need matplotlib, so CI does not install it.
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt
+	$(PYTHON) doc/plots.py build/signoff/esscat
 
 clean:
 	rm -rf build

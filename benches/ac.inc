@@ -2,9 +2,10 @@
 op
 
 * LOOP OPEN
-* The follower gate and X are read by their names in the flat extracted core.
+* Every node is written, because the follower gate and X are named differently in the flat
+* extracted core and in the schematic.
 ac dec 100 1e6 3e9
-write ac.raw v(outp) v(outn) v(xdut.xcore.xfol_gp) v(xdut.xcore.xfol_xp)
+write ac.raw all
 
 * LOOP CLOSED THROUGH THE ELECTRODE
 * With the bench capacitor gone the drive pin is live, so the residual feedthrough loop acts.

@@ -26,6 +26,15 @@ def _emit(name, value):
 
 # AC
 
+def _follower_node(plot, node):
+    # The extracted core names its nets flat (xfol_gp), the schematic by hierarchy (xfol.gp).
+    names = [f"v(xdut.xcore.xfol_{node})", f"v(xdut.xcore.xfol.{node})"]
+    found = [name for name in names if name in plot.names]
+    if len(found) != 1:
+        raise measure.MeasureError(f"ac.raw holds {len(found)} of {', '.join(names)}, not one")
+    return plot[found[0]]
+
+
 def ac():
     plot = read_plot(_path("ac.raw"))
     freq = plot["frequency"]
@@ -35,7 +44,7 @@ def ac():
     _emit("phase_shift_deg", abs(measure.phase_shift_deg(freq, z, 10e6, 40e6)))
 
     # X pole as the follower sees it: v(gate)/v(x) = (gm + gmb)/gm + j f/f_X
-    ratio = measure.value_at(freq, plot["v(xdut.xcore.xfol_gp)"] / plot["v(xdut.xcore.xfol_xp)"], 10e6)
+    ratio = measure.value_at(freq, _follower_node(plot, "gp") / _follower_node(plot, "xp"), 10e6)
     if not ratio.imag > 0:
         raise measure.MeasureError(f"v(gate)/v(X) at 10 MHz is {ratio}, with no X-pole lag")
     _emit("fx_mhz", 10.0 / ratio.imag)
