@@ -83,10 +83,13 @@ crossings: setup model
 # DATASHEET
 # The schematic view runs every corner bench on the schematics, without mismatch samples. The
 # benches that always include the core's schematic are left out, because the extracted run has them.
+# signoff sim exits non-zero while a row misses, which the view reports and does not stop on.
 SCHEMATIC_BENCHES := ac_a ac_b noise_a stability_a stability_b oscillator oscillator_b power bias_startup
+JOBS ?= 4
 
 schematic-view: setup model
-	$(SIGNOFF) sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic --samples 0 -j 4 --out build/views/schematic
+	$(SIGNOFF) sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic --samples 0 -j $(JOBS) --out build/views/schematic; \
+	  echo "schematic view: signoff sim exited with $$?, rows that miss are in the datasheet"
 
 # Rewrites the results table of doc/datasheet.md from the last `make signoff` and `make schematic-view`.
 datasheet:

@@ -93,6 +93,10 @@ def cell(values, row):
     if not values:
         return None
     where, value = worst_of(values, row)
+    expected = row.get("corners", CORNERS) if not (row.get("samples") or row.get("at")) else ()
+    missing = [corner for corner in expected if corner not in values]
+    if missing:
+        return f"{value:.4g} ({where}), no value at {', '.join(missing)}"
     if row.get("samples"):
         return f"{value:.4g} ({where.replace('_sample_', ' sample ')}, {len(values)} samples)"
     if "tt" in values and len(values) > 1:

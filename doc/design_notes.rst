@@ -553,8 +553,11 @@ Benches on the extracted core
 
 - The ac benches read the follower gate and X as ``v(xdut.xcore.xfol.gp)``. On the flat extracted
   core these nets are ``xfol_gp`` and ``xfol_xp`` inside ``xcore``, and signoff does not rewrite a
-  name two levels down, so the write failed. The ac benches now use the flat names, and a design
-  run on the schematic needs a configuration without the layout key.
+  name two levels down, so the write failed. The ac benches then used the flat names, which in
+  turn stopped every ac run of the schematic view (``signoff sim --schematic``) with "no writable
+  vector found". The ac benches now write every node of the loop-open run, and the ac post takes
+  whichever of the two names the run holds. On the extracted core that raw file is about 11 MB a
+  run.
 - The extracted core renumbers its devices (one line a finger), so ``@n...[vds]`` probes cannot
   reach them. headroom, swing_a and swing_b run on the core's schematic through
   benches/core_schematic.py, which includes the schematic ahead of the netlist and prints a node

@@ -63,3 +63,41 @@ rows gate nothing.
 
 <!-- results table: written by doc/datasheet.py, do not edit by hand -->
 <!-- end of results table -->
+
+## Supply and area
+
+| quantity | value | run |
+|---|---|---|
+| supply power, idle, range A, tt | 4.567 mW (3.81 mA at 1.2 V) | power bench at tt, extracted core, `signoff run signoff/esscat.toml` |
+| area of the drawn core | 107,055 um2 (tia_core: core amplifier, followers, R_D, 14 x 13 units of MIM with its dummy ring) | `signoff run signoff/tia_core.toml` |
+
+The CMFB, the driver and the bias are not drawn yet, so the area of the whole IP is not known.
+The drawn core passes the kit's DRC with no violation and matches its schematic in LVS.
+
+![Drawn core](tia_core_layout.png)
+
+## Curves
+
+![Transimpedance over frequency](transimpedance.png)
+
+![Range A start-up](startup_a.png)
+
+Both plots are drawn by `make plots` (doc/plots.py) from the raw files of the extracted run.
+
+## Open items
+
+The rows that are unmet are listed in signoff/pending with their best figures and reasons. In
+short:
+
+- Range B does not sustain its 4 kohm resonator at tt, ss_cold and ss_hot (startup_b,
+  oscillation_b, oscillation_b_tt, startup_b_mismatch). It oscillates at ff_cold and ff_hot. The
+  driver attempts and the analysis are in the design notes. No driver shaping gives both 6 dB of
+  residual feedthrough margin and start-up within 400 cycles while C_dum spreads by 10%, so the fix
+  belongs in the C0 cancellation or in the core.
+- The first-cut driver keeps only 17.7 mV of V_DS - V_DSsat at the hot corners and 1.6 mV at ff,
+  125 C, 1.08 V, against 40 mV (headroom_margin, headroom_low_supply), and one device leaves
+  saturation in one mismatch sample at ff_hot (headroom_mismatch). Every TIA and CMFB device
+  keeps 44.7 mV or more.
+- Over a settled cycle the TIA leaves saturation before the driver limits at the hot corners
+  (swing_margin), and z_b falls to 75.6 dBohm at ss transistors with bcs passives, 1.08 V, 125 C
+  (crossing_z_b). Both come from the design review and are not fixed.
