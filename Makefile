@@ -3,7 +3,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/esscat.toml
 CORE_CONFIG := signoff/tia_core.toml
 
-.PHONY: setup test pytest signoff oscillator review crossings pending layout layout-picture model clean
+.PHONY: setup test pytest signoff oscillator review crossings pending layout layout-picture model \
+	model-records clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -44,6 +45,17 @@ layout-picture: layout
 model:
 	mkdir -p build/osdi
 	openvaf model/esscat.va -o build/osdi/esscat.osdi
+
+# MODEL RECORDS
+# Start-up on a Q 10,000 resonator and the phase-noise estimate of the Verilog-A model in both
+# ranges. MODEL_PARAMS names the file with its .model esscat_fit card, which the model bench will
+# write at a corner. Until that is wired, name a file by hand:
+#   make model-records MODEL_PARAMS=build/scratch/esscat_model.inc
+MODEL_PARAMS ?=
+
+model-records: setup model
+	@test -n "$(MODEL_PARAMS)" || { echo "model-records: set MODEL_PARAMS to the file with the .model card"; exit 2; }
+	$(PYTHON) -m esscat.records --params $(MODEL_PARAMS) --osdi build/osdi/esscat.osdi --out build/model-records
 
 # DESIGN RUNS
 oscillator: setup model

@@ -570,3 +570,69 @@ Benches on the extracted core
   (+949 ppm at tt, schematic).
 - The planted layout fault stopped applying after the array map gained a C2B unit a side, and the
   whole fault check failed. The patch now follows the new map line.
+
+Model records on the Q 10,000 resonator
+---------------------------------------
+
+``make model-records`` runs the Verilog-A model in both ranges on a 40 MHz resonator with a Q of
+10,000. The figures below come from a parameter file written by hand near typical (z_a 2000,
+z_b 7900, gd_a 1.5, gd_b 0.6, fh_b 28 MHz, vlim 40 mV, in_a 4.2 pA/rtHz), because the model bench
+that fits the parameters to the transistors is not wired to the target yet.
+
+=================================  ===========  ===================
+figure                             range A      range B, variant
+=================================  ===========  ===================
+zero-phase loop gain T             2.428        1.170
+final drive (fundamental)          41.7 mV      27.4 mV
+start-up, 1% kick to 90%           13,947       101,158 cycles
+frequency, corrected               -17.6 ppm    -34.1 ppm
+L(1 kHz), estimate from .noise     -129.4       -117.5 dBc/Hz
+L(10 kHz)                          -138.1       -126.1 dBc/Hz
+L(100 kHz)                         -137.9       -125.3 dBc/Hz
+L(1 MHz)                           -137.9       -125.2 dBc/Hz
+target run time                    30 s         136 s
+=================================  ===========  ===================
+
+With the hand-written file range B does not oscillate. Its zero-phase loop gain is 0.134,
+because the 28 MHz driver pole and the TIA lag 78 degrees at 40 MHz, which is the lag of the
+transistor-level driver described above. We ran the long range B records on a variant with
+fh_b at 200 MHz and gd_b at 0.75, which is the right column.
+
+- The first settle rule compared amplitudes 500 cycles apart, each an rms over a sample count of
+  about 40 cycles. That count is not a whole number of periods, so the rms rippled by up to
+  1/(4 pi N), 0.2% at 40 cycles, which is more than the amplitude moves in 500 cycles near the
+  end. The range B variant stopped about 1.2% above its final amplitude and the extrapolation
+  then failed. The rms is now taken over the sample count nearest a whole number of periods
+  (150 to 250), the rule compares amplitudes 2,000 cycles apart, and the final amplitude is the
+  Aitken extrapolation of three fundamental amplitudes at the end of the run (it moved the last
+  one by -0.017% in range A and -0.17% on the variant).
+- At 1 ns a step ngspice cut the step in places (to 0.47 ns in 10% of the range A settle run), so
+  the sample count no longer spanned whole periods, and the kick run stopped at 93% of its final
+  amplitude instead of 97%. The runs now take 0.5 ns, where more than 99% of the steps are exactly
+  0.5 ns, and the script stops with an error when fewer are. Against 0.25 ns, 0.5 ns moved range A
+  start-up by 0.01%, its final current by 0.13% and its corrected frequency by 0.09 ppm.
+- The first Leeson check took its loaded Q from the phase slope of the motional loop at zero
+  phase. Away from series resonance that slope falls by the square of the cosine of the loop's
+  phase (6,684 against 9,479 on the variant, 33 degrees), so Leeson came out 3 dB above the
+  estimate. Leeson now takes Q_L = Q R_m / (R_m + rin + rdrv).
+
+The estimate and Leeson then agree within 0.2 dB at 100 Hz in range A and within 1.1 dB on the
+variant. The rest on the variant is the motional reactance at -34 ppm, which raises the share of
+the TIA input noise by (R_m + rdrv + jX) over (R_m + rdrv), and Leeson at series resonance leaves
+that out. Near the corner f0 / (2 Q_L) (2.4 kHz in range A) .noise adds the direct and the
+resonant paths of the input noise coherently and Leeson adds them in power, so they differ by up
+to 1.6 dB in range A and 3.2 dB on the variant there. Above the corner the estimate lies 0.8 and
+1.2 dB below Leeson's floor, because off resonance R_m's noise no longer reaches the drive pin.
+
+Start-up grows at 5.1e-4 a cycle in range A against pi (T - 1) / Q = 4.5e-4 from the zero-phase
+loop gain, and at 5.43e-5 against 5.33e-5 on the variant. The motional loop gain is one of
+several loop gains that all reach 1 at the oscillation threshold, so the formula holds near
+T = 1 and is only a guide at T = 2.4.
+
+Pitfalls of the long runs:
+
+- A ``stop when`` breakpoint stays set after ``resume``, so ngspice halts on every later step
+  unless the control loop runs ``delete all`` before it sets the next one.
+- ``meas`` gives zero on a paused transient. The chunk amplitudes index the vectors instead.
+- ``.noise`` needs an AC value on its input source. Without one ngspice writes no plot and the
+  control block carries on.

@@ -108,6 +108,17 @@ Two commands do all the set-up (Python packages from `requirements.txt`):
 high and low, headroom at every corner), and `make crossings` runs each block's shortest bench at
 the crossings of the corners (benches/crossings.toml).
 
+`make model-records MODEL_PARAMS=FILE` runs the Verilog-A model (`model/esscat.va`) on a 40 MHz,
+Q 10,000 resonator in both ranges, with R_m of 1 kohm in range A and 4 kohm in range B. FILE holds
+the model's `.model esscat_fit esscat_model ...` card, which the model bench will write at a
+corner. For each range the target finds the loop gain T, settles the oscillation from a large
+kick, counts cycles from a 1% kick to 90% of the final amplitude, and estimates phase noise from
+.noise of the loop linearised just below a loop gain of 1, checked against Leeson's formula. The
+estimate is not a phase-noise measurement. The summary goes to `build/model-records/summary.txt`.
+A range whose T is below 1 is recorded as not oscillating, and the target fails only when a run
+fails. The transient runs use trapezoidal integration at 0.5 ns a step, because gear damps a
+high-Q resonator, and they stop when the amplitude has settled (400,000 cycles at most).
+
 `make layout` draws the analog core from the kit's PCells with `layout/tia_core.py` and writes
 `build/gds/tia_core.gds`, which is never committed. `signoff run signoff/tia_core.toml` then checks
 the drawn core alone (DRC, LVS, capacitance extraction, the core_z_a row on the extracted core and
