@@ -590,7 +590,7 @@ L(1 kHz), estimate from .noise     -129.4       -117.5 dBc/Hz
 L(10 kHz)                          -138.1       -126.1 dBc/Hz
 L(100 kHz)                         -137.9       -125.3 dBc/Hz
 L(1 MHz)                           -137.9       -125.2 dBc/Hz
-run time of the range             30 s         136 s
+run time of the range              30 s         136 s
 =================================  ===========  ===================
 
 With the hand-written file range B does not oscillate. Its zero-phase loop gain is 0.134,
