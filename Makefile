@@ -103,9 +103,10 @@ schematic-view: setup model
 	$(SIGNOFF) sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic --samples 0 -j $(JOBS) --out build/views/schematic; \
 	  echo "schematic view: signoff sim exited with $$?, rows that miss are in the datasheet"
 
-# Rewrites the results table of doc/datasheet.md from the last `make signoff` and `make schematic-view`.
+# Rewrites the results table and the model records of doc/datasheet.md from the last `make signoff`,
+# `make schematic-view` and `make model-records`.
 datasheet:
-	$(PYTHON) doc/datasheet.py build/signoff/esscat build/views/schematic
+	$(PYTHON) doc/datasheet.py build/signoff/esscat build/views/schematic build/model-records
 
 # Only the plots need matplotlib, so CI does not install it.
 plots:

@@ -1,10 +1,11 @@
 """Writes the results table of doc/datasheet.md from the values that the runs left in build/.
 
-Usage: python3 doc/datasheet.py [EXTRACTED_RUN] [SCHEMATIC_RUN]
+Usage: python3 doc/datasheet.py [EXTRACTED_RUN] [SCHEMATIC_RUN] [MODEL_RECORDS]
 
-EXTRACTED_RUN is the folder of `signoff run signoff/esscat.toml` (build/signoff/esscat) and
-SCHEMATIC_RUN that of `make schematic-view` (build/views/schematic). The table goes between the
-two marker lines of doc/datasheet.md, and a missing run or value stops the script.
+EXTRACTED_RUN is the folder of `signoff run signoff/esscat.toml` (build/signoff/esscat),
+SCHEMATIC_RUN that of `make schematic-view` (build/views/schematic) and MODEL_RECORDS that of
+`make model-records` (build/model-records). Each part goes between its marker lines in
+doc/datasheet.md, and a missing run or value stops the script.
 """
 
 import csv
@@ -21,6 +22,8 @@ from esscat.measure import worst  # noqa: E402
 DATASHEET = Path("doc/datasheet.md")
 BEGIN = "<!-- results table: written by doc/datasheet.py, do not edit by hand -->"
 END = "<!-- end of results table -->"
+RECORDS_BEGIN = "<!-- model records: copied by doc/datasheet.py from the summary of make model-records -->"
+RECORDS_END = "<!-- end of model records -->"
 CONFIGURATIONS = ("signoff/esscat.limits.toml", "signoff/esscat.toml")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 
@@ -146,16 +149,29 @@ def table(extracted, schematic):
     return "\n".join(lines)
 
 
+def records(folder):
+    summary = folder / "summary.txt"
+    if not summary.is_file():
+        raise DatasheetError(f"{summary} is missing; run make model-records first")
+    return f"```\n{summary.read_text().rstrip()}\n```"
+
+
+def replace(text, begin, end, body):
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise DatasheetError(f"{DATASHEET} must hold each marker line once")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n{body}\n{end}{tail}"
+
+
 def main(argv):
     extracted = Path(argv[1] if len(argv) > 1 else "build/signoff/esscat")
     schematic = Path(argv[2] if len(argv) > 2 else "build/views/schematic")
+    model_records = Path(argv[3] if len(argv) > 3 else "build/model-records")
     try:
-        text = DATASHEET.read_text()
-        if text.count(BEGIN) != 1 or text.count(END) != 1:
-            raise DatasheetError(f"{DATASHEET} must hold each marker line once")
-        head, rest = text.split(BEGIN)
-        _, tail = rest.split(END)
-        DATASHEET.write_text(f"{head}{BEGIN}\n{table(extracted, schematic)}\n{END}{tail}")
+        text = replace(DATASHEET.read_text(), BEGIN, END, table(extracted, schematic))
+        text = replace(text, RECORDS_BEGIN, RECORDS_END, records(model_records))
+        DATASHEET.write_text(text)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -64,6 +64,39 @@ rows gate nothing.
 <!-- results table: written by doc/datasheet.py, do not edit by hand -->
 <!-- end of results table -->
 
+## Model
+
+model/esscat.va is written in continuous-time Verilog-A and compiled by OpenVAF on every CI run.
+It holds, for each range:
+
+- the TIA as z / ((1 + s/w_p)(1 + s/(w_n q_n) + s^2/w_n^2)) from the current into sense (less the
+  dummy electrode's current) to the differential output, with an input resistance rin at sense,
+  a white input-referred noise current and a tanh limit on the output swing (vsw);
+- the driver as an input coupling high-pass (fl), a pre-amplifier pole (fh) and a gain gd into a
+  tanh limit of vlim, driven through rdrv, so the electrode load sets its output pole;
+- the supply current idd and the range pin, which selects range B above vdd/2.
+
+The model bench takes every parameter from short benches on the transistors at the same corner
+(the extracted core with the other blocks as schematics). The TIA's response comes from .ac with
+the TIA fixture, its noise from .noise, its swing and the driver's limit from short transient
+sweeps at 40 MHz, and the driver's response from .ac of the driver with the 2 pF electrode load.
+The bench then runs the model in the same fixture and prints its bandwidth error against the
+transistors, the larger of the two ranges, for the model_bandwidth row. The model has no flicker
+noise.
+
+### Long records on the model
+
+`make model-records` runs the model bench at tt and then the model on a Q-10,000 resonator
+(40 MHz, 1 kohm in range A, 4 kohm in range B, C0 1 pF) with trapezoidal integration. Start-up is
+counted from a kick of 1% of the final motional current to 90% of the final amplitude. Phase
+noise is an estimate from .noise of the loop linearised with its gain scaled just below 1, which
+is what the driver's limiting does in steady state. ngspice has no periodic noise analysis, so
+this is not a phase-noise measurement, and it counts only the model's input noise current and
+the motional resistance. The summary below is that run's own output.
+
+<!-- model records: copied by doc/datasheet.py from the summary of make model-records -->
+<!-- end of model records -->
+
 ## Supply and area
 
 | quantity | value | run |
