@@ -1,0 +1,560 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from . import measure
+from .rawfile import RawFileError, read_plot
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+
+SIGNAL_HZ = 40e6
+REFERENCE_HZ = 10e6
+ELECTRODE_F = 1e-12            # fixture electrode, sense to the AC-grounded drive pin
+DRIVE_LOAD_F = 2e-12           # resonator feedthrough and dummy electrode
+TIA_FIT_START_HZ = 1e6
+FIT_SPAN = 2.0                 # fit band ends at FIT_SPAN times the -3 dB frequency
+ONE_DB = 10 ** (-1 / 20)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or wrote no usable result."""
+
+
+# SPICE NUMBERS
+
+_SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+             "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 12.5u, 3meg or 1e-12."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
+                         text.strip().lower())
+    if not match:
+        raise ValueError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * _SUFFIXES.get(match.group(2), 1.0)
+
+
+def deck_params(text):
+    """The name=value pairs of a deck's .param lines, values as written."""
+    params = {}
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            params.update(re.findall(r"(\w+)\s*=\s*(\S+)", line[len(".param"):]))
+    return params
+
+
+# DECKS
+
+def expand_deck(text, header, netlist, folder, params=None):
+    """A bench deck of benches/model with absolute paths and its .param values replaced.
+
+    The header follows the title line. `.include cells/esscat.spice` becomes the cell netlist
+    and the esscat cell, `.include esscat_model.inc` the fitted model in folder, and any
+    other include is taken from the project.
+    """
+    lines = text.splitlines()
+    if not lines or not lines[0].strip() or lines[0].startswith((".", "*")):
+        raise SimulationError("the deck has no title line")
+    params = dict(params or {})
+    body = [lines[0], f".include {header}"]
+    for line in lines[1:]:
+        words = line.split()
+        if words[:1] == [".include"] and len(words) == 2:
+            name = words[1]
+            if name == "cells/esscat.spice":
+                body += [f".include {netlist}", f".include {ROOT / name}"]
+            elif name == "esscat_model.inc":
+                body.append(f".include {Path(folder) / name}")
+            else:
+                body.append(f".include {ROOT / name}")
+        elif line.lower().startswith(".param") and params:
+            for name in list(params):
+                pattern = rf"(\b{name}\s*=\s*)\S+"
+                if re.search(pattern, line):
+                    value = params.pop(name)
+                    line = re.sub(pattern, lambda match: f"{match.group(1)}{value}", line, count=1)
+            body.append(line)
+        else:
+            body.append(line)
+    if params:
+        raise SimulationError(f"the deck sets no {', '.join(sorted(params))}")
+    return "\n".join(body) + "\n"
+
+
+def simulate(name, folder, header, netlist, params=None):
+    """Run benches/model/NAME.sp in its own folder under folder and return that folder."""
+    text = (DECKS / f"{name}.sp").read_text()
+    run = Path(folder) / name
+    run.mkdir(parents=True, exist_ok=True)
+    (run / f"{name}.sp").write_text(expand_deck(text, header, netlist, folder, params))
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (run / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
+        raise SimulationError(f"{name}: ngspice failed; see {run / name}.log")
+    # A failed operating point silently turns into a transient one, which the figures taken
+    # from it cannot trust.
+    if re.search(r"transient op", log, re.IGNORECASE):
+        raise SimulationError(f"{name}: the operating point did not converge; see {run / name}.log")
+    return run
+
+
+def _plot(folder, name):
+    return read_plot(Path(folder) / name)
+
+
+# MODEL RESPONSES
+
+def tia_response(freq, z, fn, qn, fp):
+    """z / ((1 + s/wp) (1 + s/(wn qn) + s^2/wn^2)), the model's TIA without its input pole."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    wn, wp = 2 * np.pi * fn, 2 * np.pi * fp
+    return z / ((1 + s / wp) * (1 + s / (wn * qn) + (s / wn) ** 2))
+
+
+def input_pole(freq, rin, capacitance=ELECTRODE_F):
+    """The pole that the model's rin forms with the electrode."""
+    return 1 / (1 + 2j * np.pi * np.asarray(freq, dtype=float) * rin * capacitance)
+
+
+def driver_response(freq, gd, fl, fh, rdrv, load=DRIVE_LOAD_F):
+    """Drive pin over the differential input: coupling, pre-amplifier pole and output pole."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    coupling = (s / (2 * np.pi * fl)) / (1 + s / (2 * np.pi * fl))
+    return gd * coupling / (1 + s / (2 * np.pi * fh)) / (1 + s * rdrv * load)
+
+
+def tanh_fundamental(amplitude, limit):
+    """Peak fundamental of limit * tanh(a sin(t) / limit) for each amplitude a."""
+    phase = 2 * np.pi * (np.arange(256) + 0.5) / 256
+    amplitude = np.asarray(amplitude, dtype=float)
+    wave = limit * np.tanh(np.multiply.outer(amplitude, np.sin(phase)) / limit)
+    return 2 * np.mean(wave * np.sin(phase), axis=-1)
+
+
+# FITS
+
+def _band(freq, response, start, stop, what):
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response)
+    if freq.ndim != 1 or response.shape != freq.shape or freq.size < 2:
+        raise measure.MeasureError(f"{what}: frequency and response must be 1-D and of one length")
+    if not np.all(np.isfinite(freq)) or not np.all(np.isfinite(response)):
+        raise measure.MeasureError(f"{what}: the response holds NaN or inf")
+    if stop > freq[-1]:
+        raise measure.MeasureError(f"{what}: the sweep ends at {freq[-1]:g} Hz, short of "
+                                   f"{stop:g} Hz")
+    inside = (freq >= start) & (freq <= stop)
+    if np.count_nonzero(inside) < 20:
+        raise measure.MeasureError(f"{what}: fewer than 20 points between {start:g} and "
+                                   f"{stop:g} Hz")
+    return freq[inside], response[inside]
+
+
+def upper_corner(freq, response, what="upper_corner"):
+    """First frequency above the peak of |response| where it falls 3 dB below that peak."""
+    magnitude = np.abs(response)
+    peak = int(np.argmax(magnitude))
+    below = np.nonzero(magnitude[peak:] <= magnitude[peak] * math.sqrt(0.5))[0]
+    if below.size == 0:
+        raise measure.MeasureError(f"{what}: the response does not fall 3 dB below its peak "
+                                   f"by {freq[-1]:g} Hz")
+    return float(freq[peak + below[0]])
+
+
+def _log_ratio(model, target):
+    ratio = np.log(model / target)
+    return np.concatenate([ratio.real, ratio.imag])
+
+
+def _solve(residual, starts, lower, upper, what):
+    best = None
+    for start in starts:
+        result = least_squares(residual, start, bounds=(lower, upper), max_nfev=2000)
+        if result.status > 0 and np.all(np.isfinite(result.x)):
+            if best is None or result.cost < best.cost:
+                best = result
+    if best is None:
+        raise measure.MeasureError(f"{what}: the fit does not converge from any of "
+                                   f"{len(starts)} starting points")
+    return best
+
+
+def _sign(value, what):
+    if value.real == 0:
+        raise measure.MeasureError(f"{what}: the in-band response has no sign")
+    return math.copysign(1.0, value.real)
+
+
+def fit_tia(freq, z, rin, start=TIA_FIT_START_HZ):
+    """z, fn, qn and fp of the model's TIA from the transistors' Z(f) with the electrode.
+
+    The target is Z(f) (1 + j w rin C), because the model's own rin forms that pole with the
+    electrode. The fit runs on the log of the complex ratio from start to twice the -3 dB
+    frequency. Returns the parameters and the rms error of the fit in percent.
+    """
+    target = np.asarray(z) / input_pole(freq, rin)
+    bandwidth = measure.bandwidth_3db(freq, target, reference=REFERENCE_HZ)
+    sign = _sign(measure.value_at(freq, target, REFERENCE_HZ), "fit_tia")
+    freq, target = _band(freq, target, start, FIT_SPAN * bandwidth, "fit_tia")
+
+    def residual(p):
+        return _log_ratio(tia_response(freq, sign * math.exp(p[0]), *np.exp(p[1:])), target)
+
+    scale = math.log(abs(measure.value_at(freq, target, REFERENCE_HZ)))
+    starts = [[scale, math.log(bandwidth), math.log(q), math.log(m * bandwidth)]
+              for q in (0.5, 0.7, 1.0) for m in (1.5, 4.0, 20.0)]
+    top = freq[-1]
+    lower = [scale - 3, math.log(0.1 * bandwidth), math.log(0.05), math.log(0.1 * bandwidth)]
+    upper = [scale + 3, math.log(100 * top), math.log(20.0), math.log(1000 * top)]
+    best = _solve(residual, starts, lower, upper, "fit_tia")
+    z0, fn, qn, fp = sign * math.exp(best.x[0]), *np.exp(best.x[1:])
+    error = tia_response(freq, z0, fn, qn, fp) / target - 1
+    return {"z": z0, "fn": float(fn), "qn": float(qn), "fp": float(fp)}, \
+        float(100 * np.sqrt(np.mean(np.abs(error) ** 2)))
+
+
+def fit_driver(responses, rdrv, load=DRIVE_LOAD_F):
+    """gd and fh of each range and their shared fl from the driver's gain, v(drive)/v(in).
+
+    responses maps a range name to (freq, gain). The output pole is rdrv with load and is not
+    fitted. Returns ({'gd_a': ..., 'fh_a': ..., 'fl': ...}, rms error in percent).
+    """
+    names = list(responses)
+    bands = {}
+    for name in names:
+        freq, gain = responses[name]
+        what = f"fit_driver {name}"
+        bands[name] = _band(freq, gain, np.asarray(freq, dtype=float)[0],
+                            FIT_SPAN * upper_corner(freq, gain, what), what)
+    signs = {}
+    peaks = {}
+    for name in names:
+        freq, gain = bands[name]
+        peak = int(np.argmax(np.abs(gain)))
+        signs[name] = _sign(gain[peak], f"fit_driver {name}")
+        peaks[name] = (float(freq[peak]), float(abs(gain[peak])), upper_corner(freq, gain))
+
+    def unpack(p):
+        fl = math.exp(p[0])
+        return fl, {name: (signs[name] * math.exp(p[1 + 2 * index]), math.exp(p[2 + 2 * index]))
+                    for index, name in enumerate(names)}
+
+    def residual(p):
+        fl, each = unpack(p)
+        return np.concatenate([_log_ratio(driver_response(bands[name][0], gd, fl, fh, rdrv, load),
+                                          bands[name][1])
+                               for name, (gd, fh) in each.items()])
+
+    low = min(peaks[name][0] for name in names)
+    starts = []
+    for factor in (0.05, 0.2, 1.0):
+        start = [math.log(factor * low)]
+        for name in names:
+            start += [math.log(peaks[name][1]), math.log(peaks[name][2])]
+        starts.append(start)
+    lower, upper = [math.log(1e3)], [math.log(10 * low)]
+    for name in names:
+        lower += [math.log(peaks[name][1]) - 3, math.log(0.1 * peaks[name][2])]
+        upper += [math.log(peaks[name][1]) + 3, math.log(100 * peaks[name][2])]
+    best = _solve(residual, starts, lower, upper, "fit_driver")
+    fl, each = unpack(best.x)
+    params = {"fl": fl}
+    errors = []
+    for name, (gd, fh) in each.items():
+        params[f"gd_{name}"] = gd
+        params[f"fh_{name}"] = fh
+        freq, gain = bands[name]
+        errors.append(driver_response(freq, gd, fl, fh, rdrv, load) / gain - 1)
+    error = np.concatenate(errors)
+    return params, float(100 * np.sqrt(np.mean(np.abs(error) ** 2)))
+
+
+def fit_limit(linear, fundamental, after=1.0):
+    """Limit L of L tanh(x / L) whose fundamental, times after, follows the measured one.
+
+    linear holds the peak amplitudes that x would have without limiting and fundamental the
+    measured peak fundamentals at the output, after a linear stage of gain |after|. The fit
+    is on the log of the ratio. Returns (L, rms error in percent).
+    """
+    linear = np.asarray(linear, dtype=float)
+    fundamental = np.asarray(fundamental, dtype=float)
+    after = np.broadcast_to(np.abs(np.asarray(after, dtype=float)), linear.shape)
+    if linear.ndim != 1 or linear.size < 2 or fundamental.shape != linear.shape:
+        raise measure.MeasureError("fit_limit: at least two amplitudes of one length are needed")
+    if not (np.all(np.isfinite(linear)) and np.all(np.isfinite(fundamental))
+            and np.all(linear > 0) and np.all(fundamental > 0) and np.all(after > 0)):
+        raise measure.MeasureError("fit_limit: amplitudes must be finite and above zero")
+    reference = float(np.max(fundamental / after))
+
+    def residual(p):
+        return np.log(after * tanh_fundamental(linear, math.exp(p[0])) / fundamental)
+
+    starts = [[math.log(factor * reference)] for factor in (0.5, 1.0, 2.0)]
+    best = _solve(residual, starts, [math.log(0.01 * reference)], [math.log(100 * reference)],
+                  "fit_limit")
+    limit = math.exp(best.x[0])
+    error = after * tanh_fundamental(linear, limit) / fundamental - 1
+    return limit, float(100 * np.sqrt(np.mean(error ** 2)))
+
+
+def swing_limit(linear, fundamental):
+    """vsw from a stepped sweep: (vsw, rms error in percent, compressed).
+
+    When the largest step is compressed by less than 1 dB against the linear prediction, the
+    sweep does not show the limit, so the largest fundamental is returned as a floor.
+    """
+    linear = np.asarray(linear, dtype=float)
+    fundamental = np.asarray(fundamental, dtype=float)
+    top = int(np.argmax(linear))
+    if fundamental[top] < ONE_DB * linear[top]:
+        return (*fit_limit(linear, fundamental), True)
+    limit = float(np.max(fundamental))
+    error = tanh_fundamental(linear, limit) / fundamental - 1
+    return limit, float(100 * np.sqrt(np.mean(error ** 2))), False
+
+
+# STEPPED SWEEPS
+
+def step_fundamentals(time, signals, params):
+    """Peak fundamental of each signal in each amplitude step of a stepped sweep.
+
+    params are the deck's fsig, step_cycles and steps. The window is the second half of each
+    step, whole cycles ending half a cycle before the next step, because the sample on the
+    step itself already carries the next amplitude. Returns one array a signal.
+    """
+    frequency = spice_number(params["fsig"])
+    cycles = int(spice_number(params["step_cycles"]))
+    steps = int(spice_number(params["steps"]))
+    if cycles < 2 or steps < 2:
+        raise measure.MeasureError("step_fundamentals: at least two steps of two cycles each")
+    measured = cycles // 2
+    results = []
+    for signal in signals:
+        values = []
+        for step in range(steps):
+            stop = ((step + 1) * cycles - 0.5) / frequency
+            values.append(measure.fundamental_amplitude(time, signal, frequency,
+                                                        stop - measured / frequency, stop))
+        results.append(np.array(values))
+    return results
+
+
+# BENCH
+
+def _emit(name, value):
+    if not math.isfinite(value):
+        raise measure.MeasureError(f"{name} is {value}, not a finite figure")
+    print(f"{name} = {value:.6g}")
+
+
+def transistor_tia(run, params):
+    operating = _plot(run, "tia_op.raw")
+    ac = _plot(run, "tia_ac.raw")
+    noise = _plot(run, "tia_noise.raw")
+    swing = _plot(run, "tia_swing.raw")
+    freq = ac["frequency"]
+    z = ac["v(outp)"] - ac["v(outn)"]
+    output, current = step_fundamentals(swing["time"], [swing["v(outp)"] - swing["v(outn)"],
+                                                        swing["i(vswing)"]], params)
+    return {
+        "freq": freq,
+        "z": z,
+        "bandwidth": measure.bandwidth_3db(freq, z, reference=REFERENCE_HZ),
+        "rin": measure.value_at(freq, ac["v(sense)"], SIGNAL_HZ).real,
+        "vocm": float(0.5 * (operating["v(outp)"][0] + operating["v(outn)"][0])),
+        "idd": float(-operating["i(vdd)"][0]),
+        "noise": float(np.abs(noise["inoise_spectrum"][0])),
+        "swing_input": current,
+        "swing_output": output,
+    }
+
+
+def transistor_driver(run, params):
+    operating = _plot(run, "driver_op.raw")
+    ac = _plot(run, "driver_ac.raw")
+    output = _plot(run, "driver_zout.raw")
+    swing = _plot(run, "driver_swing.raw")
+    zout = measure.value_at(output["frequency"], output["v(drive)"], SIGNAL_HZ)
+    # The 2 pF load is the bench's own, so it is taken out of the output impedance.
+    zout = 1 / (1 / zout - 2j * math.pi * SIGNAL_HZ * DRIVE_LOAD_F)
+    drive, differential = step_fundamentals(
+        swing["time"], [swing["v(drive)"], swing["v(inp)"] - swing["v(inn)"]], params)
+    return {
+        "freq": ac["frequency"],
+        "gain": ac["v(drive)"] / (ac["v(inp)"] - ac["v(inn)"]),
+        "rdrv": zout.real,
+        "vdrive": float(operating["v(drive)"][0]),
+        "swing_input": differential,
+        "swing_output": drive,
+    }
+
+
+def model_line(params):
+    return ".model esscat_fit esscat_model " + " ".join(
+        f"{name}={value:.6g}" for name, value in params.items()) + "\n"
+
+
+RANGES = ("a", "b")
+
+
+def transistors(folder, header, netlist):
+    """Run the transistor benches and read what the fits need, range by range."""
+    tia = {}
+    for name in RANGES:
+        deck = f"tia_{name}"
+        params = deck_params((DECKS / f"{deck}.sp").read_text())
+        tia[name] = transistor_tia(simulate(deck, folder, header, netlist), params)
+
+    # The driver inputs sit at the TIA's output common mode.
+    driver = {}
+    for name in RANGES:
+        deck = f"driver_{name}"
+        params = deck_params((DECKS / f"{deck}.sp").read_text())
+        run = simulate(deck, folder, header, netlist, {"vcm": f"{tia['a']['vocm']:.6g}"})
+        driver[name] = transistor_driver(run, params)
+    return tia, driver
+
+
+def fit_parameters(tia, driver):
+    """The model's parameters from the transistor results, and the fit errors in percent.
+
+    The model has one rin, so range A's sets the input pole for both ranges.
+    """
+    errors, notes = {}, []
+    rin = tia["a"]["rin"]
+    if not rin > 0:
+        raise measure.MeasureError(f"the range A input resistance is {rin:g} ohm")
+    rdrv = driver["a"]["rdrv"]
+    if not rdrv > 0:
+        raise measure.MeasureError(f"the driver output resistance is {rdrv:g} ohm")
+
+    # TIA
+    fits = {}
+    for name in RANGES:
+        fits[name], errors[f"tia_fit_error_{name}_pct"] = fit_tia(tia[name]["freq"],
+                                                                 tia[name]["z"], rin)
+
+    # TIA SWING
+    # The limits are fitted to the compression against each block's own small-signal gain at
+    # 40 MHz, so that a small gain error of the fit does not show up as limiting.
+    swings = {}
+    for name in RANGES:
+        gain = abs(tia_response(SIGNAL_HZ, **fits[name]) * input_pole(SIGNAL_HZ, rin))
+        measured = abs(measure.value_at(tia[name]["freq"], tia[name]["z"], SIGNAL_HZ))
+        swings[name], errors[f"vsw_fit_error_{name}_pct"], compressed = swing_limit(
+            gain * tia[name]["swing_input"], tia[name]["swing_output"] * gain / measured)
+        if not compressed:
+            notes.append(f"range {name.upper()}: the TIA compresses by less than 1 dB up to "
+                         f"{1e6 * tia[name]['swing_input'].max():.3g} uA at 40 MHz, so vsw_{name} "
+                         f"is the largest output swept, a floor")
+
+    # DRIVER
+    drive_fit, errors["driver_fit_error_pct"] = fit_driver(
+        {name: (driver[name]["freq"], driver[name]["gain"]) for name in RANGES}, rdrv)
+    linear, scaled, after = [], [], []
+    output_pole = abs(1 / (1 + 2j * math.pi * SIGNAL_HZ * rdrv * DRIVE_LOAD_F))
+    for name in RANGES:
+        ahead = abs(driver_response(SIGNAL_HZ, drive_fit[f"gd_{name}"], drive_fit["fl"],
+                                    drive_fit[f"fh_{name}"], rdrv)) / output_pole
+        measured = abs(measure.value_at(driver[name]["freq"], driver[name]["gain"], SIGNAL_HZ))
+        linear.append(ahead * driver[name]["swing_input"])
+        scaled.append(driver[name]["swing_output"] * ahead * output_pole / measured)
+        after.append(np.full(len(driver[name]["swing_input"]), output_pole))
+    vlim, errors["vlim_fit_error_pct"] = fit_limit(np.concatenate(linear),
+                                                   np.concatenate(scaled), np.concatenate(after))
+
+    parameters = {}
+    for key in ("z", "fn", "qn", "fp"):
+        for name in RANGES:
+            parameters[f"{key}_{name}"] = fits[name][key]
+    for name in RANGES:
+        parameters[f"in_{name}"] = tia[name]["noise"]
+    for name in RANGES:
+        parameters[f"vsw_{name}"] = swings[name]
+    parameters.update(rin=rin, vocm=tia["a"]["vocm"])
+    for name in RANGES:
+        parameters[f"gd_{name}"] = drive_fit[f"gd_{name}"]
+    parameters["fl"] = drive_fit["fl"]
+    for name in RANGES:
+        parameters[f"fh_{name}"] = drive_fit[f"fh_{name}"]
+    parameters.update(vlim=vlim, rdrv=rdrv, vdrive=driver["a"]["vdrive"], idd=tia["a"]["idd"])
+    return parameters, errors, notes
+
+
+def fitted_model(folder, header, netlist):
+    """AC response, bandwidth and noise of the fitted model in the TIA fixture, range by range."""
+    model = {}
+    for name in RANGES:
+        run = simulate(f"model_{name}", folder, header, netlist)
+        ac = _plot(run, "model_ac.raw")
+        noise = _plot(run, "model_noise.raw")
+        freq, z = ac["frequency"], ac["v(outp)"] - ac["v(outn)"]
+        model[name] = {"freq": freq, "z": z, "noise": float(np.abs(noise["inoise_spectrum"][0])),
+                       "bandwidth": measure.bandwidth_3db(freq, z, reference=REFERENCE_HZ)}
+    return model
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise SimulationError(f"{error.args[0]} is not set; run the bench through signoff") \
+            from None
+
+    tia, driver = transistors(folder, header, netlist)
+    parameters, errors, notes = fit_parameters(tia, driver)
+    (folder / "esscat_model.inc").write_text(model_line(parameters))
+    model = fitted_model(folder, header, netlist)
+
+    # FIGURES
+    bandwidth_errors = {name: 100 * (model[name]["bandwidth"] / tia[name]["bandwidth"] - 1)
+                        for name in RANGES}
+    for note in notes:
+        print(f"model: {note}")
+    _emit("bw_error_pct", max(abs(value) for value in bandwidth_errors.values()))
+    for name in RANGES:
+        _emit(f"bw_error_{name}_pct", bandwidth_errors[name])
+    for name in RANGES:
+        _emit(f"bw_{name}_mhz", model[name]["bandwidth"] / 1e6)
+    for name in RANGES:
+        _emit(f"transistor_bw_{name}_mhz", tia[name]["bandwidth"] / 1e6)
+    for name in RANGES:
+        _emit(f"z_{name}_dbohm", measure.transimpedance_dbohm(model[name]["freq"],
+                                                             model[name]["z"], REFERENCE_HZ))
+    _emit("phase_shift_deg", abs(measure.phase_shift_deg(model["a"]["freq"], model["a"]["z"],
+                                                         REFERENCE_HZ, SIGNAL_HZ)))
+    _emit("in_40m_pa", 1e12 * model["a"]["noise"])
+    for name in RANGES:
+        _emit(f"vsw_{name}_mv", 1e3 * parameters[f"vsw_{name}"])
+    _emit("vlim_mv", 1e3 * parameters["vlim"])
+    for name in RANGES:
+        _emit(f"gd_{name}", parameters[f"gd_{name}"])
+    _emit("idd_ma", 1e3 * parameters["idd"])
+    _emit("rin_ohm", parameters["rin"])
+    _emit("rdrv_ohm", parameters["rdrv"])
+    _emit("fl_mhz", parameters["fl"] / 1e6)
+    for name in RANGES:
+        _emit(f"fh_{name}_mhz", parameters[f"fh_{name}"] / 1e6)
+    for name, value in errors.items():
+        _emit(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, measure.MeasureError, RawFileError, FileNotFoundError, KeyError,
+            ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,265 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from esscat import model
+from esscat.measure import MeasureError, fundamental_amplitude, value_at
+from esscat.rawfile import RawFileError, read_plot
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+FREQ = np.logspace(6, math.log10(3e9), 349)
+
+
+# MODEL RESPONSES
+
+def test_tanh_fundamental_limits():
+    assert model.tanh_fundamental(1e-4, 0.2) == pytest.approx(1e-4, rel=1e-6)
+    # deep in limiting the output is a square wave of peak L
+    assert model.tanh_fundamental(100.0, 0.2) == pytest.approx(4 / math.pi * 0.2, rel=0.01)
+    # tanh(x) ~ x - x^3/3 takes 1/4 of the cubic term into the fundamental
+    assert model.tanh_fundamental(0.02, 0.2) == pytest.approx(0.02 * (1 - 0.01 / 4), rel=1e-4)
+
+
+def test_driver_response_is_a_band_pass():
+    gain = model.driver_response(np.array([1e4, 40e6, 1e11]), 2.0, 3e6, 200e6, 160)
+    assert abs(gain[0]) < 0.01 and abs(gain[2]) < 0.01
+    assert abs(gain[1]) == pytest.approx(2.0, rel=0.1)
+    assert gain[1].real > 0
+
+
+# TIA FIT
+
+@pytest.mark.parametrize("z", [2000.0, -7800.0])
+def test_tia_fit_recovers_its_parameters(z):
+    truth = {"z": z, "fn": 480e6, "qn": 0.84, "fp": 1.6e9}
+    rin = 80.0
+    response = model.tia_response(FREQ, **truth) * model.input_pole(FREQ, rin)
+    fit, error = model.fit_tia(FREQ, response, rin)
+    for name, value in truth.items():
+        assert fit[name] == pytest.approx(value, rel=0.01), name
+    assert error < 0.1
+
+
+def test_tia_fit_takes_an_in_band_input_pole_out():
+    # 400 ohm on the 1 pF electrode puts the input pole at 398 MHz, inside the fit band.
+    truth = {"z": 2000.0, "fn": 480e6, "qn": 0.84, "fp": 1.6e9}
+    response = model.tia_response(FREQ, **truth) * model.input_pole(FREQ, 400.0)
+    fit, _ = model.fit_tia(FREQ, response, 400.0)
+    for name, value in truth.items():
+        assert fit[name] == pytest.approx(value, rel=0.01), name
+
+
+def test_tia_fit_refuses_garbled_data():
+    response = model.tia_response(FREQ, 2000.0, 480e6, 0.84, 1.6e9)
+    response[100] = np.nan
+    with pytest.raises(MeasureError):
+        model.fit_tia(FREQ, response, 80.0)
+    with pytest.raises(MeasureError):
+        model.fit_tia(FREQ[:200], model.tia_response(FREQ[:200], 2000.0, 480e6, 0.84, 1.6e9), 80.0)
+
+
+# DRIVER FIT
+
+def test_driver_fit_recovers_its_parameters():
+    freq = np.logspace(5, math.log10(3e9), 451)
+    rdrv = 157.0
+    truth = {"gd_a": 2.04, "gd_b": 2.03, "fl": 2.8e6, "fh_a": 114e6, "fh_b": 26e6}
+    responses = {name: (freq, model.driver_response(freq, truth[f"gd_{name}"], truth["fl"],
+                                                    truth[f"fh_{name}"], rdrv))
+                 for name in ("a", "b")}
+    fit, error = model.fit_driver(responses, rdrv)
+    for name, value in truth.items():
+        assert fit[name] == pytest.approx(value, rel=0.01), name
+    assert error < 0.1
+
+
+def test_driver_fit_keeps_an_inverting_gain():
+    freq = np.logspace(5, math.log10(3e9), 451)
+    responses = {"a": (freq, model.driver_response(freq, -1.5, 3e6, 150e6, 160))}
+    fit, _ = model.fit_driver(responses, 160)
+    assert fit["gd_a"] == pytest.approx(-1.5, rel=0.01)
+
+
+# LIMITS
+
+def test_limit_fit_recovers_the_limit():
+    linear = 0.004 * 2.0 ** np.arange(7)
+    after = 0.93
+    fundamental = after * model.tanh_fundamental(linear, 0.032)
+    limit, error = model.fit_limit(linear, fundamental, after)
+    assert limit == pytest.approx(0.032, rel=0.01)
+    assert error < 0.1
+
+
+def test_limit_fit_refuses_garbled_amplitudes():
+    with pytest.raises(MeasureError):
+        model.fit_limit(np.array([0.01, np.nan]), np.array([0.01, 0.02]))
+    with pytest.raises(MeasureError):
+        model.fit_limit(np.array([0.01, 0.02]), np.array([0.01, -0.02]))
+
+
+def test_swing_limit_fits_a_compressed_sweep():
+    linear = 0.025 * 2.0 ** np.arange(5)
+    limit, error, compressed = model.swing_limit(linear, model.tanh_fundamental(linear, 0.2))
+    assert compressed
+    assert limit == pytest.approx(0.2, rel=0.01)
+
+
+def test_swing_limit_gives_a_floor_without_compression():
+    linear = 0.025 * 2.0 ** np.arange(5)
+    limit, _, compressed = model.swing_limit(linear, 0.98 * linear)
+    assert not compressed
+    assert limit == pytest.approx(0.98 * linear[-1])
+
+
+# STEPPED SWEEPS
+
+def test_step_fundamentals_reads_each_step():
+    frequency, cycles, steps = 40e6, 6, 4
+    time = np.arange(0, steps * cycles / frequency, 0.25e-9)
+    amplitude = 1e-3 * 2.0 ** np.minimum(np.floor(time * frequency / cycles), steps - 1)
+    signal = amplitude * np.cos(2 * math.pi * frequency * time)
+    params = {"fsig": "40meg", "step_cycles": "6", "steps": "4"}
+    (found,) = model.step_fundamentals(time, [signal], params)
+    np.testing.assert_allclose(found, 1e-3 * 2.0 ** np.arange(steps), rtol=1e-3)
+
+
+def test_step_fundamentals_refuses_a_short_run():
+    time = np.arange(0, 10 / 40e6, 0.25e-9)
+    params = {"fsig": "40e6", "step_cycles": "6", "steps": "4"}
+    with pytest.raises(MeasureError):
+        model.step_fundamentals(time, [np.sin(2 * math.pi * 40e6 * time)], params)
+
+
+# DECKS
+
+def test_spice_numbers():
+    assert model.spice_number("12.5u") == pytest.approx(12.5e-6)
+    assert model.spice_number("3meg") == pytest.approx(3e6)
+    assert model.spice_number("40e6") == pytest.approx(40e6)
+    assert model.spice_number("2pF") == pytest.approx(2e-12)
+    with pytest.raises(ValueError):
+        model.spice_number("{vdd}")
+
+
+def test_deck_gets_its_paths_and_common_mode(tmp_path):
+    text = (model.DECKS / "driver_a.sp").read_text()
+    deck = model.expand_deck(text, "/run/header.spice", "/run/cells.spice", tmp_path,
+                             {"vcm": "0.8425"})
+    lines = deck.splitlines()
+    assert lines[0] == text.splitlines()[0]
+    assert lines[1] == ".include /run/header.spice"
+    includes = [line.split()[1] for line in lines if line.startswith(".include")]
+    assert includes.index("/run/cells.spice") < includes.index(str(ROOT / "cells/esscat.spice"))
+    assert str(ROOT / "benches/model/driver.inc") in includes
+    assert "vcm=0.8425" in deck and "vcm=0.84 " not in deck
+    params = model.deck_params(deck)
+    assert params["steps"] == "7" and params["fsig"] == "40e6"
+
+
+def test_deck_refuses_a_parameter_it_does_not_set(tmp_path):
+    text = (model.DECKS / "tia_a.sp").read_text()
+    with pytest.raises(model.SimulationError, match="vcm"):
+        model.expand_deck(text, "/h", "/n", tmp_path, {"vcm": "0.84"})
+
+
+def test_model_deck_reads_the_fitted_model_from_its_run(tmp_path):
+    deck = model.expand_deck((model.DECKS / "model_a.sp").read_text(), "/h", "/n", tmp_path)
+    assert f".include {tmp_path / 'esscat_model.inc'}" in deck.splitlines()
+
+
+# MISSING AND GARBLED RESULTS
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        model.transistor_tia(tmp_path, {"fsig": "40e6", "step_cycles": "6", "steps": "5"})
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    for name in ("tia_op.raw", "tia_ac.raw", "tia_noise.raw", "tia_swing.raw"):
+        (tmp_path / name).write_text("Title: tia\nPlotname: AC Analysis\nFlags: complex\n"
+                                     "No. Variables: 2\nNo. Points: 3\nVariables:\n"
+                                     "\t0\tfrequency\tfrequency\nValues:\n0 1,0\n")
+    with pytest.raises(RawFileError):
+        model.transistor_tia(tmp_path, {"fsig": "40e6", "step_cycles": "6", "steps": "5"})
+
+
+def test_bench_outside_signoff_fails_with_one_line():
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "esscat.model"], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_failing_simulation_is_reported(tmp_path, monkeypatch):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, the simulation checks cannot run")
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "broken.sp").write_text("broken: a deck that stops\nr1 a 0 1k\n"
+                                     ".control\nrun_no_such_command\n.endc\n.end\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* empty\n")
+    monkeypatch.setattr(model, "DECKS", decks)
+    with pytest.raises(model.SimulationError, match="broken"):
+        model.simulate("broken", tmp_path, header, header)
+
+
+# THE VERILOG-A MODEL AGAINST THESE EQUATIONS
+
+@pytest.fixture(scope="module")
+def model_run(tmp_path_factory):
+    for tool in ("ngspice", "openvaf"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH, the model checks cannot run")
+    folder = tmp_path_factory.mktemp("model")
+    osdi = folder / "esscat.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model/esscat.va"), "-o", str(osdi)], check=True,
+                   capture_output=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    (folder / "model_checks.sp").write_text((CASES / "model_checks.sp").read_text())
+    result = subprocess.run(["ngspice", "-b", "model_checks.sp"], cwd=folder,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        log = (result.stdout + result.stderr)[-3000:]
+        pytest.fail(f"ngspice stopped on model_checks.sp:\n{log}")
+    return folder
+
+
+def test_model_ac_follows_the_fitted_form(model_run):
+    ac = read_plot(model_run / "model_ac.raw")
+    freq, z = ac["frequency"], ac["v(outp)"] - ac["v(outn)"]
+    expected = model.tia_response(freq, 2000, 500e6, 0.8, 2e9) * model.input_pole(freq, 80)
+    # the model's 10 ohm outputs on the fixture's 200 fF
+    expected /= 1 + 2j * math.pi * freq * 10 * 200e-15
+    np.testing.assert_allclose(np.abs(z / expected - 1), 0, atol=0.002)
+
+
+def test_model_noise_is_its_input_noise(model_run):
+    noise = read_plot(model_run / "model_noise.raw")
+    assert abs(noise["inoise_spectrum"][0]) == pytest.approx(4e-12, rel=0.01)
+
+
+def test_model_limiting_follows_the_describing_function(model_run):
+    tran = read_plot(model_run / "model_tran.raw")
+    time = tran["time"]
+    window = (0.5e-6, 1e-6)
+
+    tia = fundamental_amplitude(time, tran["v(outp)"] - tran["v(outn)"], 40e6, *window)
+    linear = abs(model.tia_response(40e6, 2000, 500e6, 0.8, 2e9) * model.input_pole(40e6, 80))
+    assert tia == pytest.approx(model.tanh_fundamental(100e-6 * linear, 0.2), rel=0.01)
+
+    drive = fundamental_amplitude(time, tran["v(drive2)"], 40e6, *window)
+    pole = abs(1 / (1 + 2j * math.pi * 40e6 * 160 * 2e-12))
+    ahead = abs(model.driver_response(40e6, 2, 3e6, 120e6, 160)) / pole
+    assert drive == pytest.approx(pole * model.tanh_fundamental(0.04 * ahead, 0.03), rel=0.01)
