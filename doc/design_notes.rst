@@ -570,3 +570,48 @@ Benches on the extracted core
   (+949 ppm at tt, schematic).
 - The planted layout fault stopped applying after the array map gained a C2B unit a side, and the
   whole fault check failed. The patch now follows the new map line.
+
+Model bench
+-----------
+
+The model bench fits ``model/esscat.va`` to the transistors at each corner (extracted core) and
+compares the fitted model's bandwidth with theirs. Figures are from ``signoff sim`` runs of the
+model bench.
+
+- The first swing runs drove sense with a 40 MHz sine that stepped up at its zero crossings. Range
+  A at tt then showed its fundamental 3, 6 and 12% above the small-signal prediction at 12.5, 25
+  and 50 uA before it clipped, and the fundamental drifted within each step. A sine started at a
+  zero crossing leaves a net charge of a/w on sense at every step, which moves X through C1 and
+  is removed only through the 1.2 Mohm input bias. Fix: the stimulus is a cosine that steps on
+  its peaks, which leaves no charge. Range A at tt now stays within 0.6% of linear up to 50 uA.
+- The cosine was first gated with ``u(time)``, which ngspice takes as 0.5 at time zero, so the
+  operating point carried 6.25 uA into sense, sense sat at 5.75 V and z_a came out at 42 dBohm.
+  Nothing failed. The gate is now ``time > 0 ? ... : 0``.
+- The measuring window of each step ended on the step itself, whose sample already carries the
+  next amplitude, and the last cycle read 0.4% off. The window now ends half a cycle earlier.
+- The model's TIA gain at 40 MHz is 2 to 6% above the transistors' in range A, because the fit
+  from 1 MHz follows the rise in Z below 3 MHz (see below). Against the model's own linear
+  prediction that read as compression from the smallest step. vsw and vlim are now fitted to the
+  compression against each block's own small-signal gain at 40 MHz.
+
+The fit leaves three differences that need changes to the model's equations:
+
+- Z of the transistors rises below about 3 MHz with a lagging phase (range A at tt: 2650 ohm and
+  -38 degrees at 1 MHz, 2087 ohm at 3 MHz, 2010 ohm at 10 MHz), close to Z0 (1 + fa/(j f)) with fa
+  near 0.8 MHz. This is what is left of the X-node conductance after the cascoded sinks. The
+  model's second-order form cannot follow it, so from 1 MHz the bandwidth error reaches -5.2% at
+  ff_hot, against -1.1% from 3 MHz, and the model's phase shift from 10 to 40 MHz is 4 to 7
+  degrees against 0.6 to 2.9 for the transistors. A lag pair in each range's path ahead of the
+  tanh, (s + 2 pi fz)/(s + 2 pi fl) with fl below fz and unity gain above both, would represent it.
+- The input resistance at 40 MHz is 81 ohm in range A and 218 ohm in range B at tt, and the model
+  has one rin. Range A's is used for both ranges. A rin_a and rin_b blended by the range select,
+  as the other parameters are, would represent both.
+- The TIA clips harder than a tanh. Range A at tt compresses by 0.6%, 2.9% and 26% at 50, 100 and
+  200 uA, where the fitted tanh (347 mV) gives 2.2%, 8% and 24%. A limiter with a knee parameter,
+  x / (1 + |x/vsw|^(2k))^(1/(2k)), would follow it. The driver's tanh follows the driver within 3%
+  rms at every corner.
+
+Within the input currents that the circuit meets in use (about 50 uA in range A with the 1 kohm
+resonator, 12.5 uA in range B with 4 kohm), the TIA compresses by at most 3.4% (range A at
+ff_hot) and by 0.6% at tt. The swing runs therefore go to 200 uA in range A and 100 uA in range
+B, where every corner compresses by more than 1 dB, so vsw is fitted rather than floored.

@@ -1,8 +1,9 @@
 * SWING STIMULUS
 * A 40 MHz cosine into sense that doubles its amplitude every step_cycles cycles from
-* swing_unit, each step on a peak. A sine stepped at its zero crossings would leave a net charge
-* on the sense node with every step, which only the 1.2 Mohm input bias removes, and the shifted
-* bias moved the range A fundamental by 4 to 12%. The current is zero at the operating point.
+* swing_unit, each step on a peak, and is zero at the operating point. A sine stepped at its zero
+* crossings would leave a net charge on sense with every step, which only the 1.2 Mohm input bias
+* removes, and the shifted bias moved the range A fundamental by 3 to 12% at tt. vswing reads the
+* current back.
 .csparam fsig={fsig} step_cycles={step_cycles} steps={steps} tstop={steps*step_cycles/fsig}
 bswing 0 swing i=time > 0 ? swing_unit*pow(2, min(floor(time*fsig/step_cycles), steps-1))*cos(6.283185307179586*fsig*time) : 0
 vswing swing sense dc 0

@@ -13,7 +13,8 @@ The circuit is built in transistors (sg13_lv devices, rppd, rhigh and cap_cmim),
 kit's DRC and LVS, and every row but those noted below runs on its capacitance-only extraction.
 Range A oscillates with its 1 kohm resonator at every corner. Range B meets its transimpedance,
 bandwidth and stability rows, but it sustains a 4 kohm resonator only at the fast corners. The
-Verilog-A model and the datasheet are not written yet. Every open item is listed in
+Verilog-A model takes its parameters from the transistors at each corner (see below). The
+datasheet is not written yet. Every open item is listed in
 `signoff/pending`.
 
 ## Block diagram
@@ -93,6 +94,50 @@ and has an area of 107,055 um2.
 | headroom_low_supply | at least 40 mV | not run | 1.643 (ff_hot vdd=1.08) | schematic | headroom |
 | z_a_low_supply | at least 64 and at most 68 dBohm | not run | 64.6 (ff_hot vdd=1.08) | extracted core | ac_a |
 | headroom_mismatch | at least 0 mV | 24 samples | -14.8 (ff_hot sample 6) | schematic | headroom |
+
+## Behavioural model
+
+`model/esscat.va` describes the TIA of each range as a transimpedance z with a second-order
+section (fn, qn), one more real pole (fp), a white input noise and a tanh output limit (vsw). The
+driver is an AC coupling (fl), a pre-amplifier pole (fh), a gain (gd) and a tanh limit (vlim) behind
+its output resistance (rdrv). The `model` bench (`python3 -m esscat.model`, decks in
+`benches/model/`) takes these parameters at each corner from short runs of the transistors, with
+the extracted core:
+
+- the TIA fixture of the ac benches, ranges A and B: an AC sweep, the operating point (vocm, idd),
+  .noise at 40 MHz and a 40 MHz current stepped from 12.5 to 200 uA (range A) and from 3.125 to
+  100 uA (range B) for vsw
+- the driver with the bias and CMFB cells, fed from the TIA's output common mode through 400 ohm
+  and loaded with 2 pF: an AC sweep, its output impedance at 40 MHz (rdrv) and a 40 MHz input
+  stepped from 4 to 256 mV for vlim
+
+z, fn, qn and fp are fitted to Z(f) (1 + j 2 pi f rin 1 pF) from 1 MHz to twice the -3 dB
+frequency, because the model's rin forms that pole with the electrode. vsw and vlim are fitted so
+that the model's fundamental follows the transistors' compression at 40 MHz. The bench then runs
+the fitted model in the same TIA fixture, prints its bandwidth error and leaves the `.model` line
+in `esscat_model.inc` of its run folder. A corner takes about 65 s. The table gives its figures
+from `signoff sim` at each corner on the circuits of this commit.
+
+| corner | bw_error_a_pct | bw_error_b_pct | vsw_a_mv | vsw_b_mv | vlim_mv | gd_a | gd_b | idd_ma |
+|---|---|---|---|---|---|---|---|---|
+| tt | -2.22 | -1.11 | 346.9 | 463.2 | 32.05 | 2.036 | 2.029 | 3.806 |
+| ss_cold | -1.18 | -0.70 | 340.7 | 432.5 | 19.93 | 1.468 | 1.461 | 2.626 |
+| ss_hot | -3.87 | -2.28 | 312.5 | 349.2 | 30.00 | 1.517 | 1.510 | 3.025 |
+| ff_cold | -1.64 | -0.70 | 251.6 | 605.4 | 36.47 | 2.719 | 2.713 | 4.916 |
+| ff_hot | -5.23 | -1.73 | 175.7 | 418.0 | 46.07 | 2.468 | 2.463 | 5.499 |
+
+The form of the model leaves these differences:
+
+- The transistors' Z rises below about 3 MHz (2650 ohm at 1 MHz against 2010 ohm at 10 MHz in
+  range A at tt), and the model has no term for it. Fitted from 1 MHz, the model's range A gain
+  sits 2 to 6% high at 40 MHz, and its phase shift from 10 to 40 MHz is 4 to 7 degrees against 0.6
+  to 2.9 for the transistors.
+- The model has one rin, and range A's is taken (81 ohm at tt). Range B's is 218 ohm.
+- The TIA clips harder than a tanh. At tt, range A stays within 1% of linear up to 50 uA and
+  compresses by 26% at 200 uA, where the fitted tanh gives 2% and 24%. In use the input current
+  is at most about 50 uA in range A (1 kohm) and 12.5 uA in range B (4 kohm), where the
+  transistors compress by at most 3.4% (range A at ff_hot).
+- cdum stays at its nominal 1 pF.
 
 ## Using it
 
