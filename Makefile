@@ -48,14 +48,18 @@ model:
 
 # MODEL RECORDS
 # Start-up on a Q 10,000 resonator and the phase-noise estimate of the Verilog-A model in both
-# ranges. MODEL_PARAMS names the file with its .model esscat_fit card, which the model bench will
-# write at a corner. Until that is wired, name a file by hand:
-#   make model-records MODEL_PARAMS=build/scratch/esscat_model.inc
+# ranges. The model bench first fits the model to the transistors at RECORDS_CORNER and leaves its
+# .model card in its run folder. MODEL_PARAMS=FILE runs the records on another card instead.
+RECORDS_CORNER ?= tt
+RECORDS_BENCH := build/model-records-bench
 MODEL_PARAMS ?=
 
-model-records: setup model
-	@test -n "$(MODEL_PARAMS)" || { echo "model-records: set MODEL_PARAMS to the file with the .model card"; exit 2; }
-	$(PYTHON) -m esscat.records --params $(MODEL_PARAMS) --osdi build/osdi/esscat.osdi --out build/model-records
+model-records: setup layout model
+	if [ -z "$(MODEL_PARAMS)" ]; then \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $(RECORDS_CORNER) --samples 0 --out $(RECORDS_BENCH) || exit 1; \
+	fi
+	$(PYTHON) -m esscat.records --params $(or $(MODEL_PARAMS),$(RECORDS_BENCH)/spec/model/$(RECORDS_CORNER)/esscat_model.inc) \
+	  --osdi build/osdi/esscat.osdi --out build/model-records
 
 # DESIGN RUNS
 oscillator: setup model

@@ -19,6 +19,10 @@ REFERENCE_HZ = 10e6
 ELECTRODE_F = 1e-12            # fixture electrode, sense to the AC-grounded drive pin
 DRIVE_LOAD_F = 2e-12           # resonator feedthrough and dummy electrode
 TIA_FIT_START_HZ = 1e6
+LAG_START_HZ = 0.5e6           # the TIA's Z rises below a few MHz
+LAG_LOWEST_HZ = 1e3
+LAG_HIGHEST_HZ = 20e6
+LAG_RATIO_MAX = 1e3
 FIT_SPAN = 2.0                 # fit band ends at FIT_SPAN times the -3 dB frequency
 ONE_DB = 10 ** (-1 / 20)
 
@@ -114,11 +118,13 @@ def _plot(folder, name):
 
 # MODEL RESPONSES
 
-def tia_response(freq, z, fn, qn, fp):
-    """z / ((1 + s/wp) (1 + s/(wn qn) + s^2/wn^2)), the model's TIA without its input pole."""
+def tia_response(freq, z, fn, qn, fp, lag_zero=1e3, lag_pole=1e3):
+    """z (s + wz)/(s + wl) / ((1 + s/wp) (1 + s/(wn qn) + s^2/wn^2)), the model's TIA without
+    its input pole."""
     s = 2j * np.pi * np.asarray(freq, dtype=float)
     wn, wp = 2 * np.pi * fn, 2 * np.pi * fp
-    return z / ((1 + s / wp) * (1 + s / (wn * qn) + (s / wn) ** 2))
+    lag = (s + 2 * np.pi * lag_zero) / (s + 2 * np.pi * lag_pole)
+    return z * lag / ((1 + s / wp) * (1 + s / (wn * qn) + (s / wn) ** 2))
 
 
 def input_pole(freq, rin, capacitance=ELECTRODE_F):
@@ -196,7 +202,8 @@ def _sign(value, what):
 
 
 def fit_tia(freq, z, rin, start=TIA_FIT_START_HZ):
-    """z, fn, qn and fp of the model's TIA from the transistors' Z(f) with the electrode.
+    """z, fn, qn, fp and the lag pair of the model's TIA from the transistors' Z(f) with the
+    electrode.
 
     The target is Z(f) (1 + j w rin C), because the model's own rin forms that pole with the
     electrode. The fit runs on the log of the complex ratio from start to twice the -3 dB
@@ -207,19 +214,29 @@ def fit_tia(freq, z, rin, start=TIA_FIT_START_HZ):
     sign = _sign(measure.value_at(freq, target, REFERENCE_HZ), "fit_tia")
     freq, target = _band(freq, target, start, FIT_SPAN * bandwidth, "fit_tia")
 
+    # The lag pair is fitted as its zero and the log of its zero-to-pole ratio, so that the
+    # pole never rises above the zero.
+    def unpack(p):
+        fn, qn, fp, lag_zero = np.exp(p[1:5])
+        return sign * math.exp(p[0]), fn, qn, fp, lag_zero, lag_zero * math.exp(-p[5])
+
     def residual(p):
-        return _log_ratio(tia_response(freq, sign * math.exp(p[0]), *np.exp(p[1:])), target)
+        return _log_ratio(tia_response(freq, *unpack(p)), target)
 
     scale = math.log(abs(measure.value_at(freq, target, REFERENCE_HZ)))
-    starts = [[scale, math.log(bandwidth), math.log(q), math.log(m * bandwidth)]
-              for q in (0.5, 0.7, 1.0) for m in (1.5, 4.0, 20.0)]
+    starts = [[scale, math.log(bandwidth), math.log(q), math.log(m * bandwidth),
+               math.log(LAG_START_HZ), lag]
+              for q in (0.5, 0.7, 1.0) for m in (1.5, 4.0, 20.0) for lag in (0.01, 1.0)]
     top = freq[-1]
-    lower = [scale - 3, math.log(0.1 * bandwidth), math.log(0.05), math.log(0.1 * bandwidth)]
-    upper = [scale + 3, math.log(100 * top), math.log(20.0), math.log(1000 * top)]
+    lower = [scale - 3, math.log(0.1 * bandwidth), math.log(0.05), math.log(0.1 * bandwidth),
+             math.log(LAG_LOWEST_HZ), 0.0]
+    upper = [scale + 3, math.log(100 * top), math.log(20.0), math.log(1000 * top),
+             math.log(LAG_HIGHEST_HZ), math.log(LAG_RATIO_MAX)]
     best = _solve(residual, starts, lower, upper, "fit_tia")
-    z0, fn, qn, fp = sign * math.exp(best.x[0]), *np.exp(best.x[1:])
-    error = tia_response(freq, z0, fn, qn, fp) / target - 1
-    return {"z": z0, "fn": float(fn), "qn": float(qn), "fp": float(fp)}, \
+    z0, fn, qn, fp, lag_zero, lag_pole = unpack(best.x)
+    error = tia_response(freq, z0, fn, qn, fp, lag_zero, lag_pole) / target - 1
+    return {"z": z0, "fn": float(fn), "qn": float(qn), "fp": float(fp),
+            "lag_zero": float(lag_zero), "lag_pole": float(lag_pole)}, \
         float(100 * np.sqrt(np.mean(np.abs(error) ** 2)))
 
 
@@ -426,14 +443,13 @@ def transistors(folder, header, netlist):
 
 
 def fit_parameters(tia, driver):
-    """The model's parameters from the transistor results, and the fit errors in percent.
-
-    The model has one rin, so range A's sets the input pole for both ranges.
-    """
+    """The model's parameters from the transistor results, and the fit errors in percent."""
     errors, notes = {}, []
-    rin = tia["a"]["rin"]
-    if not rin > 0:
-        raise measure.MeasureError(f"the range A input resistance is {rin:g} ohm")
+    rin = {name: tia[name]["rin"] for name in RANGES}
+    for name in RANGES:
+        if not rin[name] > 0:
+            raise measure.MeasureError(f"the range {name.upper()} input resistance is "
+                                       f"{rin[name]:g} ohm")
     rdrv = driver["a"]["rdrv"]
     if not rdrv > 0:
         raise measure.MeasureError(f"the driver output resistance is {rdrv:g} ohm")
@@ -442,14 +458,14 @@ def fit_parameters(tia, driver):
     fits = {}
     for name in RANGES:
         fits[name], errors[f"tia_fit_error_{name}_pct"] = fit_tia(tia[name]["freq"],
-                                                                 tia[name]["z"], rin)
+                                                                 tia[name]["z"], rin[name])
 
     # TIA SWING
     # The limits are fitted to the compression against each block's own small-signal gain at
     # 40 MHz, so that a small gain error of the fit does not show up as limiting.
     swings = {}
     for name in RANGES:
-        gain = abs(tia_response(SIGNAL_HZ, **fits[name]) * input_pole(SIGNAL_HZ, rin))
+        gain = abs(tia_response(SIGNAL_HZ, **fits[name]) * input_pole(SIGNAL_HZ, rin[name]))
         measured = abs(measure.value_at(tia[name]["freq"], tia[name]["z"], SIGNAL_HZ))
         swings[name], errors[f"vsw_fit_error_{name}_pct"], compressed = swing_limit(
             gain * tia[name]["swing_input"], tia[name]["swing_output"] * gain / measured)
@@ -474,14 +490,16 @@ def fit_parameters(tia, driver):
                                                    np.concatenate(scaled), np.concatenate(after))
 
     parameters = {}
-    for key in ("z", "fn", "qn", "fp"):
+    for key in ("z", "fn", "qn", "fp", "lag_zero", "lag_pole"):
         for name in RANGES:
             parameters[f"{key}_{name}"] = fits[name][key]
     for name in RANGES:
         parameters[f"in_{name}"] = tia[name]["noise"]
     for name in RANGES:
         parameters[f"vsw_{name}"] = swings[name]
-    parameters.update(rin=rin, vocm=tia["a"]["vocm"])
+    for name in RANGES:
+        parameters[f"rin_{name}"] = rin[name]
+    parameters["vocm"] = tia["a"]["vocm"]
     for name in RANGES:
         parameters[f"gd_{name}"] = drive_fit[f"gd_{name}"]
     parameters["fl"] = drive_fit["fl"]
@@ -541,7 +559,11 @@ def main():
     for name in RANGES:
         _emit(f"gd_{name}", parameters[f"gd_{name}"])
     _emit("idd_ma", 1e3 * parameters["idd"])
-    _emit("rin_ohm", parameters["rin"])
+    for name in RANGES:
+        _emit(f"rin_{name}_ohm", parameters[f"rin_{name}"])
+    for name in RANGES:
+        _emit(f"lag_zero_{name}_mhz", parameters[f"lag_zero_{name}"] / 1e6)
+        _emit(f"lag_pole_{name}_mhz", parameters[f"lag_pole_{name}"] / 1e6)
     _emit("rdrv_ohm", parameters["rdrv"])
     _emit("fl_mhz", parameters["fl"] / 1e6)
     for name in RANGES:

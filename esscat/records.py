@@ -253,7 +253,7 @@ def leeson_dbc(offsets, f0, quality, noise_current, current_rms):
 
 def loop_resistance(card, rng):
     """R_m with the TIA input and the driver output in series, as the motional branch sees them."""
-    return rng.rm + card["rin"] + card["rdrv"]
+    return rng.rm + card[f"rin_{rng.name}"] + card["rdrv"]
 
 
 def loaded_q(card, rng):

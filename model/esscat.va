@@ -8,8 +8,8 @@ module esscat_model(sense, drive, outp, outn, range_pin, vdd, vss);
     electrical sense, drive, outp, outn, range_pin, vdd, vss;
 
     // filter states
-    electrical tia_pole_a, tia_slope_a, tia_out_a;
-    electrical tia_pole_b, tia_slope_b, tia_out_b;
+    electrical tia_pole_a, tia_lag_a, tia_slope_a, tia_out_a;
+    electrical tia_pole_b, tia_lag_b, tia_slope_b, tia_out_b;
     electrical drv_coupled, drv_pre_a, drv_pre_b;
 
     // TIA, range A and range B
@@ -21,11 +21,16 @@ module esscat_model(sense, drive, outp, outn, range_pin, vdd, vss);
     parameter real qn_b = 0.7 from (0:inf);
     parameter real fp_a = 2e9 from (0:inf);             // extra real pole
     parameter real fp_b = 2e9 from (0:inf);
+    parameter real lag_zero_a = 1e3 from (0:inf);       // low-frequency lag pair, no lag when equal
+    parameter real lag_zero_b = 1e3 from (0:inf);
+    parameter real lag_pole_a = 1e3 from (0:inf);
+    parameter real lag_pole_b = 1e3 from (0:inf);
     parameter real in_a = 4e-12 from [0:inf);           // input-referred noise current, A/rtHz
     parameter real in_b = 4e-12 from [0:inf);
     parameter real vsw_a = 0.5 from (0:inf);            // differential output limit, peak
     parameter real vsw_b = 0.5 from (0:inf);
-    parameter real rin = 50 from (0:inf);               // sense input resistance
+    parameter real rin_a = 50 from (0:inf);             // sense input resistance
+    parameter real rin_b = 50 from (0:inf);
     parameter real cdum = 1e-12 from [0:inf);           // dummy electrode, drive to the other input
     parameter real vocm = 0.8;
     parameter real rout = 10 from (0:inf);
@@ -44,11 +49,12 @@ module esscat_model(sense, drive, outp, outn, range_pin, vdd, vss);
     parameter real idd = 4e-3 from [0:inf);
     parameter real vrange_width = 0.02 from (0:inf);
 
-    real b, i_in, vod, x;
+    real b, rin, i_in, vod, x;
 
     analog begin
         // RANGE SELECT
         b = 0.5 * (1 + tanh((V(range_pin, vss) - 0.5 * V(vdd, vss)) / vrange_width));
+        rin = (1 - b) * rin_a + b * rin_b;
 
         // SENSE INPUT
         // The other input sits at virtual ground behind the dummy electrode, so its current
@@ -59,16 +65,23 @@ module esscat_model(sense, drive, outp, outn, range_pin, vdd, vss);
         i_in = V(sense, vss) / rin - cdum * ddt(V(drive, vss));
 
         // TIA RESPONSE
-        // z / ((1 + s/wp) (1 + s/(wn qn) + s^2/wn^2)), the slope node carrying y' / wn
+        // z (s + wz) / (s + wl) / ((1 + s/wp) (1 + s/(wn qn) + s^2/wn^2)), the slope node
+        // carrying y' / wn
         I(tia_pole_a) <+ V(tia_pole_a) + ddt(V(tia_pole_a)) / (`M_TWO_PI * fp_a) - z_a * i_in;
+        I(tia_lag_a) <+ V(tia_lag_a) + ddt(V(tia_lag_a)) / (`M_TWO_PI * lag_pole_a)
+                        - (lag_zero_a / lag_pole_a) * V(tia_pole_a)
+                        - ddt(V(tia_pole_a)) / (`M_TWO_PI * lag_pole_a);
         I(tia_slope_a) <+ V(tia_slope_a) - ddt(V(tia_out_a)) / (`M_TWO_PI * fn_a);
         I(tia_out_a) <+ ddt(V(tia_slope_a)) / (`M_TWO_PI * fn_a) + V(tia_slope_a) / qn_a
-                        + V(tia_out_a) - V(tia_pole_a);
+                        + V(tia_out_a) - V(tia_lag_a);
 
         I(tia_pole_b) <+ V(tia_pole_b) + ddt(V(tia_pole_b)) / (`M_TWO_PI * fp_b) - z_b * i_in;
+        I(tia_lag_b) <+ V(tia_lag_b) + ddt(V(tia_lag_b)) / (`M_TWO_PI * lag_pole_b)
+                        - (lag_zero_b / lag_pole_b) * V(tia_pole_b)
+                        - ddt(V(tia_pole_b)) / (`M_TWO_PI * lag_pole_b);
         I(tia_slope_b) <+ V(tia_slope_b) - ddt(V(tia_out_b)) / (`M_TWO_PI * fn_b);
         I(tia_out_b) <+ ddt(V(tia_slope_b)) / (`M_TWO_PI * fn_b) + V(tia_slope_b) / qn_b
-                        + V(tia_out_b) - V(tia_pole_b);
+                        + V(tia_out_b) - V(tia_lag_b);
 
         // TIA SWING
         vod = (1 - b) * vsw_a * tanh(V(tia_out_a) / vsw_a) + b * vsw_b * tanh(V(tia_out_b) / vsw_b);

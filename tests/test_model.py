@@ -47,6 +47,17 @@ def test_tia_fit_recovers_its_parameters(z):
     assert error < 0.1
 
 
+def test_tia_fit_follows_a_low_frequency_lag():
+    # Z 6 dB up at low frequency, as the transistors' Z rises below a few MHz
+    truth = {"z": 2000.0, "fn": 480e6, "qn": 0.84, "fp": 1.6e9, "lag_zero": 3e6,
+             "lag_pole": 1.5e6}
+    response = model.tia_response(FREQ, **truth) * model.input_pole(FREQ, 80.0)
+    fit, error = model.fit_tia(FREQ, response, 80.0)
+    for name in ("z", "fn", "qn", "lag_zero", "lag_pole"):
+        assert fit[name] == pytest.approx(truth[name], rel=0.02), name
+    assert error < 0.1
+
+
 def test_tia_fit_takes_an_in_band_input_pole_out():
     # 400 ohm on the 1 pF electrode puts the input pole at 398 MHz, inside the fit band.
     truth = {"z": 2000.0, "fn": 480e6, "qn": 0.84, "fp": 1.6e9}

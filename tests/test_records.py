@@ -13,7 +13,7 @@ from esscat.records import (BOLTZMANN, RANGES, STEP, RecordError, check_fixed_st
                             whole_period_points)
 
 CASES = Path(__file__).parent / "cases"
-CARD = ".model esscat_fit esscat_model z_a=2000 gd_a=1.5 rin=60 rdrv=160 in_a=4.2e-12\n"
+CARD = ".model esscat_fit esscat_model z_a=2000 gd_a=1.5 rin_a=60 rdrv=160 in_a=4.2e-12\n"
 
 
 def write(tmp_path, text):
@@ -175,9 +175,10 @@ def critical_driver_gain(card, rng, start):
         wn, wp = 2 * np.pi * card[f"fn_{name}"], 2 * np.pi * card[f"fp_{name}"]
         wl, wh = 2 * np.pi * card["fl"], 2 * np.pi * card[f"fh_{name}"]
         second_order = 1 + s / (wn * card[f"qn_{name}"]) + (s / wn) ** 2
-        tia = card[f"z_{name}"] / ((1 + s / wp) * second_order)
+        lag = (s + 2 * np.pi * card[f"lag_zero_{name}"]) / (s + 2 * np.pi * card[f"lag_pole_{name}"])
+        tia = card[f"z_{name}"] * lag / ((1 + s / wp) * second_order)
         forward = gain * (s / wl) / (1 + s / wl) / (1 + s / wh) * tia
-        rin, rdrv, cdum = card["rin"], card["rdrv"], card["cdum"]
+        rin, rdrv, cdum = card[f"rin_{name}"], card["rdrv"], card["cdum"]
         matrix = np.array([
             [-s * electrode - 1 / rin, s * electrode],
             [forward / (rin * rdrv) + s * electrode,

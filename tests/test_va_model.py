@@ -43,13 +43,16 @@ def driver(tmp_path_factory, osdi):
 # ANALYTIC RESPONSES
 
 def tia_response(card, name, freq):
-    """z / ((1 + s/wp)(1 + s/(wn qn) + s^2/wn^2)) behind the rin and 1 pF input pole and the
+    """z (s + wz)/(s + wl) / ((1 + s/wp)(1 + s/(wn qn) + s^2/wn^2)) behind the rin and 1 pF
+    input pole and the
     rout and 200 fF output pole."""
     s = 2j * np.pi * np.asarray(freq, dtype=float)
     wn = 2 * math.pi * card[f"fn_{name}"]
     wp = 2 * math.pi * card[f"fp_{name}"]
-    core = card[f"z_{name}"] / ((1 + s / wp) * (1 + s / (wn * card[f"qn_{name}"]) + (s / wn) ** 2))
-    return core / (1 + s * card["rin"] * SOURCE_CAPACITANCE) / (1 + s * card["rout"] * LOAD)
+    lag = ((s + 2 * math.pi * card[f"lag_zero_{name}"])
+           / (s + 2 * math.pi * card[f"lag_pole_{name}"]))
+    core = card[f"z_{name}"] * lag / ((1 + s / wp) * (1 + s / (wn * card[f"qn_{name}"]) + (s / wn) ** 2))
+    return core / (1 + s * card[f"rin_{name}"] * SOURCE_CAPACITANCE) / (1 + s * card["rout"] * LOAD)
 
 
 def driver_response(card, name, freq):
