@@ -39,6 +39,16 @@ MODEL_FIGURES = {
 }
 
 
+# fitted parameters of the model, by the model bench's printed name
+MODEL_PARAMETERS = (
+    ("bw_error_a_pct", "bw error A (%)"), ("bw_error_b_pct", "bw error B (%)"),
+    ("rin_a_ohm", "rin_a (ohm)"), ("rin_b_ohm", "rin_b (ohm)"),
+    ("vsw_a_mv", "vsw_a (mV)"), ("vsw_b_mv", "vsw_b (mV)"), ("gd_a", "gd_a"), ("gd_b", "gd_b"),
+    ("fh_a_mhz", "fh_a (MHz)"), ("fh_b_mhz", "fh_b (MHz)"), ("vlim_mv", "vlim (mV)"),
+    ("rdrv_ohm", "rdrv (ohm)"), ("idd_ma", "idd (mA)"),
+)
+
+
 class DatasheetError(RuntimeError):
     pass
 
@@ -129,7 +139,7 @@ def table(extracted, schematic):
         name = row["name"]
         bench = row["figure"].split(".")[0]
         if bench == "model":
-            schematic_cell, extracted_cell = "", ""
+            schematic_cell, extracted_cell = "model row", "model row"
             model_cell = cell(extracted_values.get(name), row) or "no value"
         elif bench in SCHEMATIC_CORE:
             schematic_cell = cell(extracted_values.get(name), row) or "no value"
@@ -146,6 +156,17 @@ def table(extracted, schematic):
                 raise DatasheetError(f"the model bench printed no {figure}")
         lines.append(f"| {name} | {limit_text(row)} | {schematic_cell} | {extracted_cell} "
                      f"| {model_cell or 'not modelled'} | {status_text(row, status.get(name))} |")
+
+    lines += ["", "The model bench fitted these parameters at each corner (extracted core):", "",
+              "| corner | " + " | ".join(label for _, label in MODEL_PARAMETERS) + " |",
+              "|---" * (len(MODEL_PARAMETERS) + 1) + "|"]
+    for corner in CORNERS:
+        try:
+            values = [f"{model[figure][corner]:.4g}" for figure, _ in MODEL_PARAMETERS]
+        except KeyError as error:
+            raise DatasheetError(f"the model bench printed no {error.args[0]} at {corner}") \
+                from None
+        lines.append(f"| {corner} | " + " | ".join(values) + " |")
     return "\n".join(lines)
 
 

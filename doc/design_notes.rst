@@ -663,22 +663,25 @@ model bench.
   prediction that read as compression from the smallest step. vsw and vlim are now fitted to the
   compression against each block's own small-signal gain at 40 MHz.
 
-The fit leaves three differences that need changes to the model's equations:
+The first fits left three differences that needed changes to the model's equations:
 
 - Z of the transistors rises below about 3 MHz with a lagging phase (range A at tt: 2650 ohm and
   -38 degrees at 1 MHz, 2087 ohm at 3 MHz, 2010 ohm at 10 MHz), close to Z0 (1 + fa/(j f)) with fa
   near 0.8 MHz. This is what is left of the X-node conductance after the cascoded sinks. The
-  model's second-order form cannot follow it, so from 1 MHz the bandwidth error reaches -5.2% at
-  ff_hot, against -1.1% from 3 MHz, and the model's phase shift from 10 to 40 MHz is 4 to 7
-  degrees against 0.6 to 2.9 for the transistors. A lag pair in each range's path ahead of the
-  tanh, (s + 2 pi fz)/(s + 2 pi fl) with fl below fz and unity gain above both, would represent it.
+  second-order form could not follow it, so from 1 MHz the bandwidth error reached -5.2% at
+  ff_hot and the model's phase shift from 10 to 40 MHz was 4 to 7 degrees against 0.6 to 2.9 for
+  the transistors. Fix: each range has a lag pair (s + 2 pi lag_zero)/(s + 2 pi lag_pole) after its
+  real pole, fitted with the rest. The fitted zero lies at 0.87 MHz (tt) to 1.3 MHz (ff_hot) in
+  range A. The range A error is now 0.2% at tt and ss_hot and 0.1% at ff_hot, and the model's phase
+  shift 1.56 degrees at tt against 1.49 for the transistors.
 - The input resistance at 40 MHz is 81 ohm in range A and 218 ohm in range B at tt, and the model
-  has one rin. Range A's is used for both ranges. A rin_a and rin_b blended by the range select,
-  as the other parameters are, would represent both.
+  had one rin, range A's. Fix: rin_a and rin_b, blended by the range select. With range B's own
+  input pole the range B bandwidth error moved from -1.1% to -3.1% at tt and -3.8% at ss_hot, the
+  largest of the model bench.
 - The TIA clips harder than a tanh. Range A at tt compresses by 0.6%, 2.9% and 26% at 50, 100 and
   200 uA, where the fitted tanh (347 mV) gives 2.2%, 8% and 24%. A limiter with a knee parameter,
-  x / (1 + |x/vsw|^(2k))^(1/(2k)), would follow it. The driver's tanh follows the driver within 3%
-  rms at every corner.
+  x / (1 + |x/vsw|^(2k))^(1/(2k)), would follow it. It is not built, and the pending list holds
+  it. The driver's tanh follows the driver within 3% rms at every corner.
 
 Within the input currents that the circuit meets in use (about 50 uA in range A with the 1 kohm
 resonator, 12.5 uA in range B with 4 kohm), the TIA compresses by at most 3.4% (range A at

@@ -62,6 +62,55 @@ A status of "unmet, open" means that the row is on the pending list, with its re
 rows gate nothing.
 
 <!-- results table: written by doc/datasheet.py, do not edit by hand -->
+| row | limit | schematic | extracted core | model | status |
+|---|---|---|---|---|---|
+| z_a | ≥ 64 and ≤ 68 dBohm | 65.86, worst 65.16 (ff_hot) | 66.07, worst 65.4 (ff_hot) | 66.08, worst 65.41 (ff_hot) | met |
+| z_a_mismatch | ≥ 64 and ≤ 68 dBohm | not run | 66.32 (tt sample 9, 12 samples) | not modelled | met |
+| z_b | ≥ 76 and ≤ 80 dBohm | 77.97, worst 77.23 (ff_hot) | 77.79, worst 77.05 (ff_hot) | 77.83, worst 77.08 (ff_hot) | met |
+| z_b_mismatch | ≥ 76 and ≤ 80 dBohm | not run | 77.68 (tt sample 1, 12 samples) | not modelled | met |
+| bw_a | ≥ 400 MHz | 647.7, worst 490.6 (ss_hot) | 554.7, worst 419.9 (ss_hot) | 555.8, worst 420.9 (ss_hot) | met |
+| bw_b | ≥ 120 MHz | 230.7, worst 147.3 (ss_hot) | 216.6, worst 141.5 (ss_hot) | 209.8, worst 136 (ss_hot) | met |
+| phase_a | ≤ 12 deg | 0.5803, worst 1.939 (ss_cold) | 1.492, worst 2.873 (ss_cold) | 1.563, worst 2.918 (ss_cold) | met |
+| noise_a | ≤ 6 pA/rtHz | 3.76, worst 4.326 (ff_hot) | 3.681, worst 4.216 (ff_hot) | 3.681, worst 4.216 (ff_hot) | met |
+| noise_a_schematic | ≤ 6 pA/rtHz | 3.76, worst 4.326 (ff_hot) | schematic core only | not modelled | met |
+| pm_loop_a | ≥ 45 deg | 90.3, worst 79.29 (ss_cold) | schematic core only | not modelled | met |
+| pm_loop_b | ≥ 45 deg | 99.38, worst 97.51 (ss_cold) | schematic core only | not modelled | met |
+| pm_cm_a | ≥ 45 deg | 86.18, worst 73.18 (ff_cold) | schematic core only | not modelled | met |
+| pm_cm_b | ≥ 45 deg | 77.76, worst 61.39 (ff_cold) | schematic core only | not modelled | met |
+| startup | ≤ 400 cycles | 150.1, worst 298.9 (ss_hot) | 149.3, worst 308.2 (ss_hot) | not modelled | met |
+| oscillation | ≥ 10 mV | 33.63, worst 19.09 (ss_cold) | 33.68, worst 19.02 (ss_cold) | not modelled | met |
+| oscillation_tt | ≥ -5000 and ≤ 5000 ppm | 949 (tt) | 713.1 (tt) | not modelled | met |
+| power | ≤ 10 mW | 4.567 (tt) | 4.567 (tt) | not modelled | met |
+| bias_startup | ≤ 10 us | 0, worst 0 (tt) | 0, worst 0 (tt) | not modelled | met |
+| model_bandwidth | ≤ 15 % | model row | model row | 3.116, worst 3.845 (ss_hot) | met |
+| noise_a_stretch | ≤ 4 pA/rtHz | 3.76, worst 4.326 (ff_hot) | 3.681, worst 4.216 (ff_hot) | 3.681, worst 4.216 (ff_hot) | stretch, gates nothing |
+| bw_a_stretch | ≥ 600 MHz | 647.7, worst 490.6 (ss_hot) | 554.7, worst 419.9 (ss_hot) | 555.8, worst 420.9 (ss_hot) | stretch, gates nothing |
+| bias_conducting | ≤ 5 % | 0.1609, worst 0.1663 (ss_cold) | 0.1609, worst 0.1663 (ss_cold) | not modelled | met |
+| bias_reference | ≥ 16 uA | 51.17, worst 32.9 (ss_cold) | 51.17, worst 32.9 (ss_cold) | not modelled | met |
+| startup_b | ≤ 400 cycles | no value | no value | not modelled | unmet, open |
+| oscillation_b | ≥ 10 mV | no value | no value | not modelled | unmet, open |
+| oscillation_b_tt | ≥ -5000 and ≤ 5000 ppm | no value | no value | not modelled | unmet, open |
+| startup_mismatch | ≤ 400 cycles | not run | 176 (tt sample 4, 6 samples) | not modelled | met |
+| startup_b_mismatch | ≤ 400 cycles | not run | no value | not modelled | unmet, open |
+| bw_b_mismatch | ≥ 120 MHz | not run | 138.4 (ss_hot sample 7, 12 samples) | not modelled | met |
+| gm_feedthrough_a | ≥ 6 dB | 35.41, worst 11.33 (ff_cold) | schematic core only | not modelled | met |
+| gm_feedthrough_b | ≥ 6 dB | 31.53, worst 9.614 (ff_cold) | schematic core only | not modelled | met |
+| headroom | ≥ 0 mV | 65.57, worst 17.69 (ff_hot) | schematic core only | not modelled | met |
+| headroom_margin | ≥ 40 mV | 65.57, worst 17.69 (ff_hot) | schematic core only | not modelled | unmet, open |
+| headroom_low_supply | ≥ 40 mV | 1.643 (ff_hot vdd=1.08) | schematic core only | not modelled | unmet, open |
+| z_a_low_supply | ≥ 64 and ≤ 68 dBohm | 64.39 (ff_hot vdd=1.08) | 64.6 (ff_hot vdd=1.08) | not modelled | met |
+| headroom_mismatch | ≥ 0 mV | -14.8 (ff_hot sample 6, 24 samples) | schematic core only | not modelled | unmet, open |
+| model_bw_b | ≥ 120 MHz | model row | model row | 209.8, worst 136 (ss_hot) | met |
+
+The model bench fitted these parameters at each corner (extracted core):
+
+| corner | bw error A (%) | bw error B (%) | rin_a (ohm) | rin_b (ohm) | vsw_a (mV) | vsw_b (mV) | gd_a | gd_b | fh_a (MHz) | fh_b (MHz) | vlim (mV) | rdrv (ohm) | idd (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.1938 | -3.116 | 80.99 | 218.5 | 336.8 | 460.6 | 2.036 | 2.029 | 113.6 | 26.19 | 32.05 | 157.4 | 3.806 |
+| ss_cold | 0.2174 | -2.428 | 88.92 | 244.9 | 334.5 | 430 | 1.468 | 1.461 | 102.2 | 21.59 | 19.93 | 171.8 | 2.626 |
+| ss_hot | 0.2409 | -3.845 | 120.4 | 365.8 | 299.7 | 346 | 1.517 | 1.51 | 109 | 22.29 | 30 | 173.4 | 3.025 |
+| ff_cold | 0.0691 | -1.237 | 57.8 | 138.8 | 245.7 | 603.9 | 2.719 | 2.713 | 117.3 | 30.95 | 36.47 | 143 | 4.916 |
+| ff_hot | 0.119 | -3.593 | 78.86 | 213.2 | 165.8 | 415.2 | 2.468 | 2.463 | 131.2 | 33.15 | 46.07 | 144.2 | 5.499 |
 <!-- end of results table -->
 
 ## Model
@@ -69,9 +118,10 @@ rows gate nothing.
 model/esscat.va is written in continuous-time Verilog-A and compiled by OpenVAF on every CI run.
 It holds, for each range:
 
-- the TIA as z / ((1 + s/w_p)(1 + s/(w_n q_n) + s^2/w_n^2)) from the current into sense (less the
-  dummy electrode's current) to the differential output, with an input resistance rin at sense,
-  a white input-referred noise current and a tanh limit on the output swing (vsw);
+- the TIA as z (s + w_z)/(s + w_l) / ((1 + s/w_p)(1 + s/(w_n q_n) + s^2/w_n^2)) from the current
+  into sense (less the dummy electrode's current) to the differential output, with an input
+  resistance rin at sense, a white input-referred noise current and a tanh limit on the output
+  swing (vsw). The lag pair (w_z, w_l) follows the rise of Z below a few MHz;
 - the driver as an input coupling high-pass (fl), a pre-amplifier pole (fh) and a gain gd into a
   tanh limit of vlim, driven through rdrv, so the electrode load sets its output pole;
 - the supply current idd and the range pin, which selects range B above vdd/2.
@@ -82,7 +132,8 @@ the TIA fixture, its noise from .noise, its swing and the driver's limit from sh
 sweeps at 40 MHz, and the driver's response from .ac of the driver with the 2 pF electrode load.
 The bench then runs the model in the same fixture and prints its bandwidth error against the
 transistors, the larger of the two ranges, for the model_bandwidth row. The model has no flicker
-noise.
+noise, and its tanh compresses the TIA's output earlier than the transistors' harder clip (2%
+against under 1% at 50 uA in range A at tt), which stays open in signoff/pending.
 
 ### Long records on the model
 
@@ -95,7 +146,58 @@ this is not a phase-noise measurement, and it counts only the model's input nois
 the motional resistance. The summary below is that run's own output.
 
 <!-- model records: copied by doc/datasheet.py from the summary of make model-records -->
+```
+Esscat model records
+
+Parameter file  build/model-records-bench/spec/model/tt/esscat_model.inc (model esscat_fit), run on build/osdi/esscat.osdi
+Resonator       Butterworth-Van Dyke, 40 MHz series resonance, Q 10000, C0 1 pF, R_m 1 kohm (A) and 4 kohm (B)
+Bench           200 fF on each output, vdd 1.2 V, 27 C
+Integration     trapezoidal, maximum step 0.5 ns (50 points a cycle), frequencies corrected for its warping
+Run length      500 cycles at a time until settled, 400000 cycles at most
+Start-up        settle run from 2 times the hard-limited motional current, then a kick of 1% of the final current
+Phase noise     estimate from .noise of the closed loop with gd scaled for a loop gain of 0.999, L = S_v(f0 + df) / (2 A_rms^2) at the drive pin.
+                This is not a phase-noise measurement. Leeson's L = S_i / (2 I_rms^2) (1 + (f0 / (2 Q_L df))^2)
+                takes S_i from in and R_m and Q_L = Q R_m / (R_m + rin + rdrv).
+
+                                    range A             range B
+loop gain T at zero phase           2.8704              0.1729
+zero-phase frequency, ppm           -31.14              -623.59
+loop gain at 40 MHz                 3.329 at -27.6 deg  2.031 at -84.7 deg
+final drive, mV peak                34.95               -
+final motional current, uA peak     27.237              -
+start-up cycles, 1% kick to 90%     11583               -
+growth a cycle, simulated           6.691e-04           -
+growth a cycle, pi (T - 1) / Q      5.876e-04           -
+oscillation frequency, MHz          39.998622           -
+oscillation frequency, ppm          -34.45              -
+  as shown before correction, ppm   -1347.1             -
+settle run, cycles                  24000               -
+  extrapolated remainder, %         -0.029              -
+kick run, cycles                    15479               -
+gd scaled for a loop gain of 0.999  x 0.3665            -
+L(100 Hz) estimate, dBc/Hz          -106.6              -
+L(100 Hz) Leeson, dBc/Hz            -107.3              -
+L(1 kHz) estimate, dBc/Hz           -127.4              -
+L(1 kHz) Leeson, dBc/Hz             -126.6              -
+L(10 kHz) estimate, dBc/Hz          -137.3              -
+L(10 kHz) Leeson, dBc/Hz            -134.9              -
+L(100 kHz) estimate, dBc/Hz         -136.7              -
+L(100 kHz) Leeson, dBc/Hz           -135.2              -
+L(1 MHz) estimate, dBc/Hz           -136.6              -
+L(1 MHz) Leeson, dBc/Hz             -135.2              -
+run time, s                         49                  0
+
+Range A oscillates.
+Range B does not oscillate: T = 0.1729 at zero phase, below 1, so it has no start-up or phase-noise record.
+Total run time 49 s
+```
 <!-- end of model records -->
+
+With the parameters of tt, range A starts in 11,583 cycles and settles at 35 mV of drive, and the
+estimate gives about -137 dBc/Hz from 10 kHz out, within 2.4 dB of Leeson's formula. Range B does
+not oscillate on the model at tt: its loop gain is 0.17 where the loop phase is zero, because
+the TIA and driver lag by 85 degrees at 40 MHz. This agrees with the transistors, where range B
+oscillates only at the fast corners.
 
 ## Supply and area
 
