@@ -225,8 +225,9 @@ The rows that are unmet are listed in signoff/pending with their best figures an
 short:
 
 - Range B does not sustain its 4 kohm resonator at tt, ss_cold and ss_hot (startup_b,
-  oscillation_b, oscillation_b_tt, startup_b_mismatch). It oscillates at ff_cold and ff_hot. The
-  driver attempts and the analysis are in the design notes. No driver shaping gives both 6 dB of
+  oscillation_b, oscillation_b_tt, startup_b_mismatch). It oscillates at ff_cold (244 cycles,
+  28.6 mV of drive) and ff_hot (414 cycles, 30.8 mV), both from the oscillator_b bench of the
+  extracted run. The driver attempts and the analysis are in the design notes. No driver shaping gives both 6 dB of
   residual feedthrough margin and start-up within 400 cycles while C_dum spreads by 10%, so the fix
   belongs in the C0 cancellation or in the core.
 - The first-cut driver keeps only 17.7 mV of V_DS - V_DSsat at the hot corners and 1.6 mV at ff,
@@ -236,3 +237,5 @@ short:
 - Over a settled cycle the TIA leaves saturation before the driver limits at the hot corners
   (swing_margin), and z_b falls to 75.6 dBohm at ss transistors with bcs passives, 1.08 V, 125 C
   (crossing_z_b). Both come from the design review and are not fixed.
+- The model's tanh compresses the TIA's output earlier than the transistors' hard clip
+  (model_form). A limiter with a knee would follow it, and is not built.
