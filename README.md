@@ -36,7 +36,7 @@ doc/datasheet.md gives the results. Every open item is listed in `signoff/pendin
 | pin | direction | function |
 |---|---|---|
 | sense | input | sense electrode, held at virtual ground |
-| drive | output | drive electrode, limited to 34 mV peak at 40 MHz at tt (19 to 50 mV over corners) |
+| drive | output | drive electrode, limited to 33.7 mV peak at 40 MHz at tt and 19.0 to 49.9 mV over corners (oscillator bench, extracted core) |
 | outp, outn | output | differential transimpedance output, common mode 0.7 vdd |
 | range | input | low: range A (66 dBohm); high: range B (78 dBohm, narrower driver) |
 | vdd, vss | supply | 1.08 to 1.32 V |

@@ -194,7 +194,8 @@ Total run time 49 s
 <!-- end of model records -->
 
 With the parameters of tt, range A starts in 11,583 cycles and settles at 35 mV of drive, and the
-estimate gives about -137 dBc/Hz from 10 kHz out, within 2.4 dB of Leeson's formula. Range B does
+estimate gives about -137 dBc/Hz from 10 kHz out, within 2.4 dB of Leeson's formula (model,
+`make model-records` on the circuits of this commit). Range B does
 not oscillate on the model at tt: its loop gain is 0.17 where the loop phase is zero, because
 the TIA and driver lag by 85 degrees at 40 MHz. This agrees with the transistors, where range B
 oscillates only at the fast corners.
@@ -233,9 +234,13 @@ short:
 - The first-cut driver keeps only 17.7 mV of V_DS - V_DSsat at the hot corners and 1.6 mV at ff,
   125 C, 1.08 V, against 40 mV (headroom_margin, headroom_low_supply), and one device leaves
   saturation in one mismatch sample at ff_hot (headroom_mismatch). Every TIA and CMFB device
-  keeps 44.7 mV or more.
+  keeps 44.7 mV or more. These figures come from the headroom bench of the extracted run, which
+  simulates the core's schematic.
 - Over a settled cycle the TIA leaves saturation before the driver limits at the hot corners
-  (swing_margin), and z_b falls to 75.6 dBohm at ss transistors with bcs passives, 1.08 V, 125 C
-  (crossing_z_b). Both come from the design review and are not fixed.
+  (swing_margin, from the swing_a and swing_b benches on the core's schematic), and z_b falls to
+  75.6 dBohm at ss transistors with bcs passives, 1.08 V, 125 C (crossing_z_b, from
+  `make crossings` on the extracted core). Both come from the design review and are not fixed.
 - The model's tanh compresses the TIA's output earlier than the transistors' hard clip
-  (model_form). A limiter with a knee would follow it, and is not built.
+  (model_form, from the model bench at tt). A limiter with a knee would follow it, and is not
+  built. The model's dummy electrode (cdum) stays at 1 pF and does not follow the MIM corner, so
+  the model does not show the residual feedthrough's spread over corners.
