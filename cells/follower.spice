@@ -178,4 +178,10 @@ xcdum_1 drive inn cap_cmim w=14.855u l=14.855u
 xcdum_2 drive inn cap_cmim w=14.855u l=14.855u
 xcdum_3 drive inn cap_cmim w=14.855u l=14.855u
 
+* CANCELLATION OFFSET
+* One ninth of C_dum beside it, so the cancellation is exact at the thin MIM corner (bcs) and
+* over-cancels by up to 22% at the thick one. Under-cancelled, the residual feedthrough loop can
+* oscillate in range B; over-cancelled it only costs loop gain.
+xcoffset drive inn cap_cmim w=8.575u l=8.575u    ; 0.110 pF, area and perimeter of a unit over 3
+
 .ends follower
