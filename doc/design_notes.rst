@@ -437,6 +437,13 @@ The runs below are ``signoff sim`` of ac_b at ss_hot on the schematic.
   (47 units): z_b is 77.80 dBohm at tt extracted (77.97 on the schematic), and bw_b at ss_hot is
   141.5 MHz extracted and 147.3 MHz on the schematic (``signoff sim`` of ac_b).
 
+The cancellation offset (8.575 um square, 111.7 fF at typical) takes the centre-row slot beside
+C_dum that held a shorted dummy on drive. It is centred in that unit's footprint, so the gaps
+around it keep the array pitch, and its bridges reach in to its smaller plates. The drive ring
+unit next to it lost its shorted neighbour and now has its own TopVia1 in the gap, because drive
+would otherwise split into its top and bottom plates. The mirror slot on the p side stays a full
+unit on vss. The extraction puts the four MIMs and 4.7 fF of wiring between drive and inn.
+
 Core drops that did not follow the supply
 -----------------------------------------
 

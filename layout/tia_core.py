@@ -9,6 +9,7 @@ import sg13g2_pycell_lib  # registers SG13_dev
 
 # PLACEMENT
 UNIT = 14.855  # MIM unit side, 0.3334 pF
+OFFSET = 8.575  # cancellation offset side, 0.110 pF
 PITCH = 18.2  # unit pitch, wide enough for a TopMetal1 bridge and a via in every gap
 CHANNEL = 4.005  # extra gap on the centre line for sense and inn
 COLUMNS, ROWS = 14, 13  # array with its dummy ring
@@ -140,7 +141,7 @@ def role(column, row):
     distance = 6 - column if column <= 6 else column - 7
     inner = row - 1
     if inner == 5:
-        return ["C1", "C1", "CD", "CD", "CD", "DD"][distance]
+        return ["C1", "C1", "CD", "CD", "CD", "CO"][distance]
     if inner == 10 and distance == 5:
         return "DV"
     if inner in (4, 6):
@@ -153,22 +154,30 @@ def plates(column, row):
     kind = role(column, row)
     if kind == "CD" and side == "p":
         return "inp", "inp"  # mirror of C_dum, a dummy on inp
-    if kind == "DD" and side == "p":
-        return "vss", "vss"
+    if kind == "CO" and side == "p":
+        return "vss", "vss"  # mirror of the offset, a full unit on vss
     return {
         "C1": ("x" + side, "in" + side),
         "C2": ("x" + side, "vss"),
         "C2B": ("x" + side, "b" + side),
         "CD": ("drive", "inn"),
+        "CO": ("drive", "inn"),
         "DD": ("drive", "drive"),
         "DV": ("vss", "vss"),
         "R": ("vss", "vss"),
     }[kind]
 
 
+def side(column, row):
+    return OFFSET if role(column, row) == "CO" and column >= 7 else UNIT
+
+
+# The offset is centred in its unit's footprint, so the gaps around it stay as wide as elsewhere.
 for column in range(COLUMNS):
     for row in range(ROWS):
-        device("cmim", column_x(column), row * PITCH, w=f"{UNIT}u", l=f"{UNIT}u")
+        size = side(column, row)
+        margin = (UNIT - size) / 2
+        device("cmim", column_x(column) + margin, row * PITCH + margin, w=f"{size}u", l=f"{size}u")
 
 # Plates of one net are bridged across each gap at its middle. A shorted dummy also gets a
 # TopVia1 in the gap, so that LVS drops it.
@@ -183,15 +192,19 @@ for column in range(COLUMNS):
                 continue  # sense and inn run in the channel
             there = plates(*other)
             x, y = column_x(column), row * PITCH
+            near = (UNIT - side(column, row)) / 2  # plate edges inside the footprints
+            far = (UNIT - side(*other)) / 2
             if horizontal:
                 gap = (x + UNIT + column_x(column + 1)) / 2
-                bottom_bridge = (x + UNIT + 0.1, y + half - 1.0, column_x(column + 1) - 0.1, y + half + 1.0)
-                top_bridge = (x + UNIT - 1.0, y + half - 1.0, column_x(column + 1) + 1.0, y + half + 1.0)
+                start, end = x + UNIT - near, column_x(column + 1) + far
+                bottom_bridge = (start + 0.1, y + half - 1.0, end - 0.1, y + half + 1.0)
+                top_bridge = (start - 1.0, y + half - 1.0, end + 1.0, y + half + 1.0)
                 centre = (gap, y + half)
             else:
                 gap = y + UNIT + (PITCH - UNIT) / 2
-                bottom_bridge = (x + half - 1.0, y + UNIT + 0.1, x + half + 1.0, y + PITCH - 0.1)
-                top_bridge = (x + half - 1.0, y + UNIT - 1.0, x + half + 1.0, y + PITCH + 1.0)
+                start, end = y + UNIT - near, y + PITCH + far
+                bottom_bridge = (x + half - 1.0, start + 0.1, x + half + 1.0, end - 0.1)
+                top_bridge = (x + half - 1.0, start - 1.0, x + half + 1.0, end + 1.0)
                 centre = (x + half, gap)
             if here[1] == there[1]:
                 box(METAL[5], *bottom_bridge)
@@ -199,6 +212,13 @@ for column in range(COLUMNS):
                 box(METAL[TM1], *top_bridge)
             if here[0] == here[1] and here == there:
                 square(VIA[5], *centre, 0.21)
+
+# The drive ring unit has no shorted neighbour beside the offset, so it gets its own TopVia1 on a
+# Metal5 stub into the gap. Without it drive would split into its top and bottom plates.
+gap = (column_x(12) + UNIT + column_x(13)) / 2
+drive_y = 6 * PITCH + half
+box(METAL[5], gap - 1.0, drive_y - 1.0, column_x(13) - 0.1, drive_y + 1.0)
+square(VIA[5], gap, drive_y, 0.21)
 
 # sense and inn in the channel
 mid_row = 6 * PITCH + half
@@ -232,7 +252,6 @@ for x, trunk in ((xp_x, xp_trunk), (xn_x, xn_trunk)):
     top_drop(x, trunk, 4)
 
 # drive leaves from its ring unit
-drive_y = 6 * PITCH + half
 box(METAL[5], column_x(13) + UNIT, drive_y - 0.5, mirror(LEFT["vdd"]) + 3.2, drive_y + 0.5)
 via(mirror(LEFT["vdd"]) + 3.0, drive_y, 2, 5)
 port("drive", 2, mirror(LEFT["vdd"]) + 3.0, drive_y)
