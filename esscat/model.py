@@ -25,6 +25,9 @@ LAG_HIGHEST_HZ = 20e6
 LAG_RATIO_MAX = 1e3
 FIT_SPAN = 2.0                 # fit band ends at FIT_SPAN times the -3 dB frequency
 ONE_DB = 10 ** (-1 / 20)
+KNEE_LOWEST = 0.5
+KNEE_HIGHEST = 20.0
+FLOOR_KNEE = 4.0               # hard knee for a sweep that does not reach the limit
 
 
 class SimulationError(RuntimeError):
@@ -144,6 +147,16 @@ def tanh_fundamental(amplitude, limit):
     phase = 2 * np.pi * (np.arange(256) + 0.5) / 256
     amplitude = np.asarray(amplitude, dtype=float)
     wave = limit * np.tanh(np.multiply.outer(amplitude, np.sin(phase)) / limit)
+    return 2 * np.mean(wave * np.sin(phase), axis=-1)
+
+
+def knee_fundamental(amplitude, limit, knee):
+    """Peak fundamental of x / (1 + |x / limit|^(2 knee))^(1 / (2 knee)) with x = a sin(t), for
+    each amplitude a."""
+    phase = 2 * np.pi * (np.arange(256) + 0.5) / 256
+    amplitude = np.asarray(amplitude, dtype=float)
+    wave = np.multiply.outer(amplitude, np.sin(phase))
+    wave = wave / (1 + np.abs(wave / limit) ** (2 * knee)) ** (0.5 / knee)
     return 2 * np.mean(wave * np.sin(phase), axis=-1)
 
 
@@ -324,20 +337,54 @@ def fit_limit(linear, fundamental, after=1.0):
     return limit, float(100 * np.sqrt(np.mean(error ** 2)))
 
 
-def swing_limit(linear, fundamental):
-    """vsw from a stepped sweep: (vsw, rms error in percent, compressed).
-
-    When the largest step is compressed by less than 1 dB against the linear prediction, the
-    sweep does not show the limit, so the largest fundamental is returned as a floor.
-    """
+def _amplitudes(linear, fundamental, what):
     linear = np.asarray(linear, dtype=float)
     fundamental = np.asarray(fundamental, dtype=float)
+    if linear.ndim != 1 or linear.size < 2 or fundamental.shape != linear.shape:
+        raise measure.MeasureError(f"{what}: at least two amplitudes of one length are needed")
+    if not (np.all(np.isfinite(linear)) and np.all(np.isfinite(fundamental))
+            and np.all(linear > 0) and np.all(fundamental > 0)):
+        raise measure.MeasureError(f"{what}: amplitudes must be finite and above zero")
+    return linear, fundamental
+
+
+def fit_knee(linear, fundamental):
+    """vsw and knee of the TIA's limiter whose fundamental follows the measured one.
+
+    linear holds the peak amplitudes of the TIA's output without limiting and fundamental the
+    measured peak fundamentals. The fit is on the log of the ratio, with the knee between
+    KNEE_LOWEST and KNEE_HIGHEST. Returns (vsw, knee, rms error in percent).
+    """
+    linear, fundamental = _amplitudes(linear, fundamental, "fit_knee")
+    reference = float(np.max(fundamental))
+
+    def residual(p):
+        return np.log(knee_fundamental(linear, *np.exp(p)) / fundamental)
+
+    starts = [[math.log(factor * reference), math.log(knee)]
+              for factor in (0.7, 1.0, 1.5) for knee in (1.0, 3.0, 10.0)]
+    lower = [math.log(0.01 * reference), math.log(KNEE_LOWEST)]
+    upper = [math.log(100 * reference), math.log(KNEE_HIGHEST)]
+    best = _solve(residual, starts, lower, upper, "fit_knee")
+    limit, knee = np.exp(best.x)
+    error = knee_fundamental(linear, limit, knee) / fundamental - 1
+    return float(limit), float(knee), float(100 * np.sqrt(np.mean(error ** 2)))
+
+
+def swing_limit(linear, fundamental):
+    """vsw and knee from a stepped sweep: (vsw, knee, rms error in percent, compressed).
+
+    When the largest step is compressed by less than 1 dB against the linear prediction, the
+    sweep does not show the limit, so the largest fundamental is returned as a floor with
+    FLOOR_KNEE.
+    """
+    linear, fundamental = _amplitudes(linear, fundamental, "swing_limit")
     top = int(np.argmax(linear))
     if fundamental[top] < ONE_DB * linear[top]:
-        return (*fit_limit(linear, fundamental), True)
+        return (*fit_knee(linear, fundamental), True)
     limit = float(np.max(fundamental))
-    error = tanh_fundamental(linear, limit) / fundamental - 1
-    return limit, float(100 * np.sqrt(np.mean(error ** 2))), False
+    error = knee_fundamental(linear, limit, FLOOR_KNEE) / fundamental - 1
+    return limit, FLOOR_KNEE, float(100 * np.sqrt(np.mean(error ** 2))), False
 
 
 # STEPPED SWEEPS
@@ -463,16 +510,16 @@ def fit_parameters(tia, driver):
     # TIA SWING
     # The limits are fitted to the compression against each block's own small-signal gain at
     # 40 MHz, so that a small gain error of the fit does not show up as limiting.
-    swings = {}
+    limits, knees = {}, {}
     for name in RANGES:
         gain = abs(tia_response(SIGNAL_HZ, **fits[name]) * input_pole(SIGNAL_HZ, rin[name]))
         measured = abs(measure.value_at(tia[name]["freq"], tia[name]["z"], SIGNAL_HZ))
-        swings[name], errors[f"vsw_fit_error_{name}_pct"], compressed = swing_limit(
+        limits[name], knees[name], errors[f"vsw_fit_error_{name}_pct"], compressed = swing_limit(
             gain * tia[name]["swing_input"], tia[name]["swing_output"] * gain / measured)
         if not compressed:
             notes.append(f"range {name.upper()}: the TIA compresses by less than 1 dB up to "
                          f"{1e6 * tia[name]['swing_input'].max():.3g} uA at 40 MHz, so vsw_{name} "
-                         f"is the largest output swept, a floor")
+                         f"is the largest output swept, a floor, and knee_{name} is {FLOOR_KNEE:g}")
 
     # DRIVER
     drive_fit, errors["driver_fit_error_pct"] = fit_driver(
@@ -496,7 +543,9 @@ def fit_parameters(tia, driver):
     for name in RANGES:
         parameters[f"in_{name}"] = tia[name]["noise"]
     for name in RANGES:
-        parameters[f"vsw_{name}"] = swings[name]
+        parameters[f"vsw_{name}"] = limits[name]
+    for name in RANGES:
+        parameters[f"knee_{name}"] = knees[name]
     for name in RANGES:
         parameters[f"rin_{name}"] = rin[name]
     parameters["vocm"] = tia["a"]["vocm"]
@@ -555,6 +604,8 @@ def main():
     _emit("in_40m_pa", 1e12 * model["a"]["noise"])
     for name in RANGES:
         _emit(f"vsw_{name}_mv", 1e3 * parameters[f"vsw_{name}"])
+    for name in RANGES:
+        _emit(f"knee_{name}", parameters[f"knee_{name}"])
     _emit("vlim_mv", 1e3 * parameters["vlim"])
     for name in RANGES:
         _emit(f"gd_{name}", parameters[f"gd_{name}"])

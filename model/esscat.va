@@ -29,6 +29,8 @@ module esscat_model(sense, drive, outp, outn, range_pin, vdd, vss);
     parameter real in_b = 4e-12 from [0:inf);
     parameter real vsw_a = 0.5 from (0:inf);            // differential output limit, peak
     parameter real vsw_b = 0.5 from (0:inf);
+    parameter real knee_a = 2 from (0:inf);             // limiter knee, harder as it rises
+    parameter real knee_b = 2 from (0:inf);
     parameter real rin_a = 50 from (0:inf);             // sense input resistance
     parameter real rin_b = 50 from (0:inf);
     parameter real cdum = 1e-12 from [0:inf);           // dummy electrode, drive to the other input
@@ -49,7 +51,7 @@ module esscat_model(sense, drive, outp, outn, range_pin, vdd, vss);
     parameter real idd = 4e-3 from [0:inf);
     parameter real vrange_width = 0.02 from (0:inf);
 
-    real b, rin, i_in, vod, x;
+    real b, rin, i_in, clip_a, clip_b, vod, x;
 
     analog begin
         // RANGE SELECT
@@ -84,7 +86,13 @@ module esscat_model(sense, drive, outp, outn, range_pin, vdd, vss);
                         + V(tia_out_b) - V(tia_lag_b);
 
         // TIA SWING
-        vod = (1 - b) * vsw_a * tanh(V(tia_out_a) / vsw_a) + b * vsw_b * tanh(V(tia_out_b) / vsw_b);
+        // x / (1 + |x / vsw|^(2 knee))^(1 / (2 knee)), linear below vsw and clipped at vsw.
+        // OpenVAF takes the derivative of pow as zero where its base is zero, so x = 0 is safe.
+        clip_a = V(tia_out_a)
+                 / pow(1 + pow(abs(V(tia_out_a) / vsw_a), 2 * knee_a), 1 / (2 * knee_a));
+        clip_b = V(tia_out_b)
+                 / pow(1 + pow(abs(V(tia_out_b) / vsw_b), 2 * knee_b), 1 / (2 * knee_b));
+        vod = (1 - b) * clip_a + b * clip_b;
         I(outp, vss) <+ (V(outp, vss) - vocm - 0.5 * vod) / rout;
         I(outn, vss) <+ (V(outn, vss) - vocm + 0.5 * vod) / rout;
 

@@ -27,6 +27,15 @@ def test_tanh_fundamental_limits():
     assert model.tanh_fundamental(0.02, 0.2) == pytest.approx(0.02 * (1 - 0.01 / 4), rel=1e-4)
 
 
+def test_knee_fundamental_limits():
+    assert model.knee_fundamental(1e-4, 0.2, 3.0) == pytest.approx(1e-4, rel=1e-6)
+    assert model.knee_fundamental(100.0, 0.2, 3.0) == pytest.approx(4 / math.pi * 0.2, rel=0.01)
+    # knee 1 is x / sqrt(1 + x^2/L^2) ~ x - x^3/(2 L^2), whose cubic term goes 3/4 into the
+    # fundamental
+    assert model.knee_fundamental(0.02, 0.2, 1.0) == pytest.approx(0.02 * (1 - 3 * 0.01 / 8),
+                                                                   rel=1e-4)
+
+
 def test_driver_response_is_a_band_pass():
     gain = model.driver_response(np.array([1e4, 40e6, 1e11]), 2.0, 3e6, 200e6, 160)
     assert abs(gain[0]) < 0.01 and abs(gain[2]) < 0.01
@@ -116,18 +125,46 @@ def test_limit_fit_refuses_garbled_amplitudes():
         model.fit_limit(np.array([0.01, 0.02]), np.array([0.01, -0.02]))
 
 
+# range A and range B at tt, five and six steps
+@pytest.mark.parametrize("limit, knee, steps", [(0.27, 2.3, 5), (0.38, 7.1, 6)])
+def test_knee_fit_recovers_vsw_and_knee(limit, knee, steps):
+    linear = 0.025 * 2.0 ** np.arange(steps)
+    found_limit, found_knee, error = model.fit_knee(linear,
+                                                    model.knee_fundamental(linear, limit, knee))
+    assert found_limit == pytest.approx(limit, rel=0.01)
+    assert found_knee == pytest.approx(knee, rel=0.02)
+    assert error < 0.1
+
+
+def test_knee_fit_refuses_garbled_amplitudes():
+    linear = 0.025 * 2.0 ** np.arange(5)
+    fundamental = model.knee_fundamental(linear, 0.27, 2.3)
+    with pytest.raises(MeasureError):
+        model.fit_knee(linear, np.where(linear > 0.1, np.nan, fundamental))
+    with pytest.raises(MeasureError):
+        model.fit_knee(linear, -fundamental)
+    with pytest.raises(MeasureError):
+        model.fit_knee(linear, fundamental[:-1])
+    with pytest.raises(MeasureError):
+        model.swing_limit(linear[:1], fundamental[:1])
+
+
 def test_swing_limit_fits_a_compressed_sweep():
     linear = 0.025 * 2.0 ** np.arange(5)
-    limit, error, compressed = model.swing_limit(linear, model.tanh_fundamental(linear, 0.2))
+    limit, knee, error, compressed = model.swing_limit(linear,
+                                                       model.knee_fundamental(linear, 0.2, 3.0))
     assert compressed
     assert limit == pytest.approx(0.2, rel=0.01)
+    assert knee == pytest.approx(3.0, rel=0.02)
+    assert error < 0.1
 
 
 def test_swing_limit_gives_a_floor_without_compression():
     linear = 0.025 * 2.0 ** np.arange(5)
-    limit, _, compressed = model.swing_limit(linear, 0.98 * linear)
+    limit, knee, _, compressed = model.swing_limit(linear, 0.98 * linear)
     assert not compressed
     assert limit == pytest.approx(0.98 * linear[-1])
+    assert knee == model.FLOOR_KNEE
 
 
 # STEPPED SWEEPS
@@ -268,7 +305,7 @@ def test_model_limiting_follows_the_describing_function(model_run):
 
     tia = fundamental_amplitude(time, tran["v(outp)"] - tran["v(outn)"], 40e6, *window)
     linear = abs(model.tia_response(40e6, 2000, 500e6, 0.8, 2e9) * model.input_pole(40e6, 80))
-    assert tia == pytest.approx(model.tanh_fundamental(100e-6 * linear, 0.2), rel=0.01)
+    assert tia == pytest.approx(model.knee_fundamental(100e-6 * linear, 0.2, 3.0), rel=0.01)
 
     drive = fundamental_amplitude(time, tran["v(drive2)"], 40e6, *window)
     pole = abs(1 / (1 + 2j * math.pi * 40e6 * 160 * 2e-12))

@@ -29,8 +29,9 @@ def run_case(folder, deck, outputs, osdi):
 
 @pytest.fixture(scope="module")
 def tia(tmp_path_factory, osdi):
-    outputs = ["tia_op_a.raw", "tia_ac_a.raw", "tia_noise_a.raw", "tia_op_b.raw", "tia_ac_b.raw",
-               "tia_noise_b.raw", "tia_range_high_supply.raw", "tia_range_low_supply.raw"]
+    outputs = ["tia_op_a.raw", "tia_ac_a.raw", "tia_noise_a.raw", "tia_clip_a.raw", "tia_op_b.raw",
+               "tia_ac_b.raw", "tia_noise_b.raw", "tia_clip_b.raw", "tia_range_high_supply.raw",
+               "tia_range_low_supply.raw"]
     return run_case(tmp_path_factory.mktemp("tia"), "va_tia.sp", outputs, osdi)
 
 
@@ -96,6 +97,27 @@ def test_range_pin_selects_range_b_above_half_the_supply(tia, card):
         z[supply] = abs((plot["v(outp)"] - plot["v(outn)"])[0])
     assert z["high_supply"] == pytest.approx(abs(tia_response(card, "a", 10e6)), rel=0.02)
     assert z["low_supply"] == pytest.approx(abs(tia_response(card, "b", 10e6)), rel=0.02)
+
+
+# SWING LIMIT
+
+@pytest.mark.parametrize("name", ["a", "b"])
+def test_swing_limit_knee(tia, card, name):
+    plot = read_plot(tia[f"tia_clip_{name}.raw"])
+    current = plot["i(i-sweep)"]
+    output = plot["v(outp)"] - plot["v(outn)"]
+    gain = card[f"z_{name}"] * card[f"lag_zero_{name}"] / card[f"lag_pole_{name}"]
+    limit, knee = card[f"vsw_{name}"], card[f"knee_{name}"]
+
+    # linear at small signal
+    small = np.abs(gain * current) < 0.1 * limit
+    assert np.polyfit(current[small], output[small], 1)[0] == pytest.approx(gain, rel=2e-3)
+
+    # 2^(-1/(2 knee)) of vsw where the linear output would reach vsw, vsw far above it
+    assert np.interp(limit / gain, current, output) == pytest.approx(limit * 2 ** (-0.5 / knee),
+                                                                     rel=2e-3)
+    assert output[-1] == pytest.approx(limit, rel=2e-3)
+    assert output[0] == pytest.approx(-limit, rel=2e-3)
 
 
 # NOISE AND SUPPLY
