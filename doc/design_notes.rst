@@ -679,11 +679,54 @@ The first fits left three differences that needed changes to the model's equatio
   input pole the range B bandwidth error moved from -1.1% to -3.1% at tt and -3.8% at ss_hot, the
   largest of the model bench.
 - The TIA clips harder than a tanh. Range A at tt compresses by 0.6%, 2.9% and 26% at 50, 100 and
-  200 uA, where the fitted tanh (347 mV) gives 2.2%, 8% and 24%. A limiter with a knee parameter,
-  x / (1 + |x/vsw|^(2k))^(1/(2k)), would follow it. It is not built, and the pending list holds
-  it. The driver's tanh follows the driver within 3% rms at every corner.
+  200 uA, where the fitted tanh (337 mV) gave 2.2%, 8% and 24%. Fix: each range limits with
+  ``x / (1 + |x/vsw|^(2 knee))^(1/(2 knee))``, which is linear below vsw and clips at vsw, and
+  the bench fits vsw and knee of each range to the stepped 40 MHz sweep. The driver keeps its tanh,
+  which follows the driver within 3% rms at every corner.
 
 Within the input currents that the circuit meets in use (about 50 uA in range A with the 1 kohm
 resonator, 12.5 uA in range B with 4 kohm), the TIA compresses by at most 3.4% (range A at
 ff_hot) and by 0.6% at tt. The swing runs therefore go to 200 uA in range A and 100 uA in range
-B, where every corner compresses by more than 1 dB, so vsw is fitted rather than floored.
+B, where every corner compresses by more than 1 dB, so vsw and the knee are fitted rather than
+floored. A sweep that stays within 1 dB would floor vsw at its largest output with a knee of 4.
+
+The knee fit below is from ``signoff sim signoff/esscat.toml model --corner tt --samples 0`` and
+the same at ss_hot (extracted core). The fit error is the rms of the fitted fundamental against
+the transistors' over every step.
+
+======  ======  ========  =====  ===============
+corner  range   vsw (mV)  knee   fit error (%)
+======  ======  ========  =====  ===============
+tt      A       270.1     2.32   0.22
+tt      B       376.0     7.11   0.05
+ss_hot  A       240.3     3.25   0.21
+ss_hot  B       297.7     20     0.23
+======  ======  ========  =====  ===============
+
+Compression of the 40 MHz fundamental against the small-signal gain, in percent:
+
+======  ======  =======  ===========  =====  =====
+corner  range   input    transistors  knee   tanh
+======  ======  =======  ===========  =====  =====
+tt      A       50 uA    0.59         0.13   2.16
+tt      A       100 uA   2.86         2.92   7.95
+tt      A       200 uA   25.85        25.84  24.31
+tt      B       25 uA    0.13         0.00   4.12
+tt      B       50 uA    2.60         2.60   14.18
+tt      B       100 uA   40.49        40.49  36.83
+ss_hot  A       50 uA    0.49         0.03
+ss_hot  A       100 uA   2.63         2.65
+ss_hot  A       200 uA   31.77        31.77
+ss_hot  B       25 uA    0.54         0.00
+ss_hot  B       50 uA    12.39        12.48
+ss_hot  B       100 uA   51.99        51.95
+======  ======  =======  ===========  =====  =====
+
+The tanh column is the former limiter as fitted to the same tt run. The knee follows the clip
+within 0.1 points from 100 uA up in range A. Below its knee the model stays linear, while the
+transistors already compress softly, so the largest miss is about 0.5 points (range A at 50 uA,
+range B at 25 uA at ss_hot). The compiled model, run in the TIA fixture with the fitted card and
+the same stepped stimulus, lands within 0.1 points of the knee column. At ss_hot knee_b stops at
+the fit's upper bound of 20, which is a hard clip for this sweep. Raising the bound to 40 moves
+the fit error by less than 0.01%. Both runs keep model_bandwidth (3.1% at tt, 3.8% at ss_hot)
+and model_bw_b (210 MHz at tt, 136 MHz at ss_hot). The other corners were not run with the knee.
