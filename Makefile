@@ -63,23 +63,26 @@ model-records: setup layout model
 
 # DESIGN RUNS
 oscillator: setup model
-	$(SIGNOFF) sim $(CONFIG) oscillator --corner tt
+	$(SIGNOFF) sim $(CONFIG) oscillator --corner tt --samples 0
 
-# Residual feedthrough with C_dum 20% high and low against the bench electrode, at tt and at
-# ff_cold (whose thin MIM already leaves C_dum at 0.9 pF), then headroom and the follower figures
-# at every corner.
+# Residual feedthrough with the electrode stepped from 20% below to 20% above its 1 pF, at tt and at
+# ff_cold, where C_dum and its offset cancel it exactly at nominal, then headroom and the follower
+# figures at every corner.
+ELECTRODE_STEPS := 0.8e-12,0.9e-12,1.1e-12,1.2e-12
+
 review: setup layout model
-	$(SIGNOFF) sim $(CONFIG) stability_a --corner tt -j 2 --at electrode=0.8333e-12,1.25e-12
-	$(SIGNOFF) sim $(CONFIG) stability_b --corner tt -j 2 --at electrode=0.8333e-12,1.25e-12
-	$(SIGNOFF) sim $(CONFIG) stability_a --corner ff_cold -j 2 --at electrode=0.75e-12,1.125e-12
-	$(SIGNOFF) sim $(CONFIG) stability_b --corner ff_cold -j 2 --at electrode=0.75e-12,1.125e-12
+	for corner in tt ff_cold; do for bench in stability_a stability_b; do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 -j 4 --at electrode=$(ELECTRODE_STEPS) \
+	    --out build/review/$$bench-$$corner | grep -E "^$$bench"; \
+	done; done
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) headroom --corner $$corner --samples 0 | head -1; \
 	  $(SIGNOFF) sim $(CONFIG) ac_a --corner $$corner --samples 0 | head -1; \
 	done
 
 # Each block's shortest bench at the crossings of benches/crossings.toml, six runs at a time. The
-# oscillator benches, which take several minutes a run on the extracted core, are left out.
+# oscillator benches take several minutes a run on the extracted core, so only range B runs, and
+# only at ss transistors with bcs passives, 1.08 V and 125 C.
 # Every log is kept under build/crossings, and summary.txt holds each run's figures and rows.
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply \
 	ss_bcs_cold_low ss_bcs_cold_high ss_bcs_hot_low ss_bcs_hot_high \
@@ -88,13 +91,15 @@ CROSSING_BENCHES := ac_a ac_b noise_a stability_a stability_b headroom bias_star
 
 crossings: setup model
 	rm -rf build/crossings; mkdir -p build/crossings
-	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
+	{ for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done; \
+	  echo ss_bcs_hot_low oscillator_b; } | \
 	  xargs -P 6 -n 2 sh -c '$(SIGNOFF) sim benches/crossings.toml $$1 --corner $$0 --samples 0 \
 	    --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1; true'
-	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	{ for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done; \
+	  echo ss_bcs_hot_low oscillator_b; } | while read corner bench; do \
 	  grep -E "^$$bench $$corner|^row " build/crossings/$$corner-$$bench.log || \
 	    echo "$$bench $$corner: no result, see build/crossings/$$corner-$$bench.log"; \
-	done; done | tee build/crossings/summary.txt
+	done | tee build/crossings/summary.txt
 
 # DATASHEET
 # The schematic view runs every corner bench on the schematics, without mismatch samples. The

@@ -1,15 +1,17 @@
 .subckt follower ap an inp inn outp outn vctl range drive vicm vdd vss
 
 * GATE COUPLING
-* The follower gates are AC-coupled and biased four fifths of the way from vicm to vdd, well above ap,
+* The follower gates are AC-coupled and biased about 0.82 of the way from vicm to vdd, well above ap,
 * so X sits high enough for the sinks to be deep in saturation at 1.08 V. vicm is an NMOS V_GS, so
-* the gate level tracks the follower's own V_GS over corners. 4 pF against about 0.3 pF of
-* bootstrapped gate load keeps 93% of the swing, and the corner with the divider is near 60 kHz.
+* the gate level tracks the follower's own V_GS over corners. The upper resistor is rppd and the
+* lower one rhigh, so the ratio falls at the fast and hot corners (bcs rhigh and its -2300 ppm/K) and
+* X comes down where the follower's own V_DS is short over a cycle, while ss_hot keeps its X for the
+* sinks. 4 pF against about 0.3 pF of bootstrapped gate load keeps 93% of the swing.
 xccp ap gp cap_cmim w=51.6u l=51.6u    ; 4 pF
 xccn an gn cap_cmim w=51.6u l=51.6u    ; matched
-xrtp vdd gp vss rhigh w=0.5u l=116u b=1    ; 2 units, long so vicm carries little divider current, short of 120u to lift X 3 mV
-xrbp gp vicm vss rhigh w=0.5u l=120u b=7   ; 8 units
-xrtn vdd gn vss rhigh w=0.5u l=116u b=1    ; matched to xrtp
+xrtp vdd gp vss rppd w=0.5u l=121u b=9    ; 620 kohm, 4.6 times below xrbp at tt
+xrbp gp vicm vss rhigh w=0.5u l=120u b=7   ; 8 units, 2.8 Mohm
+xrtn vdd gn vss rppd w=0.5u l=121u b=9    ; matched to xrtp
 xrbn gn vicm vss rhigh w=0.5u l=120u b=7    ; matched to xrbp
 
 * FOLLOWERS

@@ -396,6 +396,72 @@ oscillate at ss. It therefore did not land either. Attempt 9 points at the core 
 driver: the residual comes from C_dum's MIM corner against the fixed 1 pF electrode, and a
 range B resonator of 4 kohm makes it four times the range A share.
 
+Range B with the cancellation offset
+------------------------------------
+
+C_dum now has an offset of a ninth of its own value beside it (xcoffset, 0.112 pF), so the
+cancellation is exact at bcs and over-cancels by 11% at tt and 22% at wcs. With the first-cut
+driver the residual loop keeps 21.2 to 36.9 dB of gain margin in range A and 26.6 to 36.7 dB in
+range B at the five corners (stability_a and stability_b, core schematic), where the fast corners
+had 10.1 and 11.3 dB before. No locked corner under-cancels any more, so the residual no longer
+bounds the driver gain at ff_cold. The bound moved to the other end, as the three attempts below
+show.
+
+The study (doc/driver_study.py, output beside it) puts the ratio-set band-pass of the plan on the
+measured TIA responses with the offset. It gives range B 1.18 at ss_hot and 1.38 at ss_cold,
+because the TIA lags 19 to 27 degrees there and the over-cancelled residual costs gain while the
+loop lags. With the gain spread of the degenerated driver below, ss_hot falls to 0.73. The swing
+budget at a supply-set 15 mV (16.5 mV at 1.32 V) leaves 16.6 mV in range A at ss_hot and
+-11.2 mV at ff_hot in both ranges, so the swing rows need more room at ff_hot than the drive
+level alone can give.
+
+Each attempt below is a new cells/driver.spice run on the schematic (``signoff sim --schematic``,
+oscillator and oscillator_b probe figures), with the driver alone in a scratch corner bench for
+its gain and phase (build/scratch, not committed). All three share:
+
+- an output pair whose tail is a fraction of VDD over an rppd resistor: a PMOS-input OTA holds the
+  degeneration of a master NMOS at 0.1 VDD from an rppd divider, and the tail shares its gate
+  with matched density, so the limited drive follows the supply;
+- two degenerated NMOS stages with PMOS loads whose gates sit at the centre tap of an rppd
+  resistor between the outputs, so the load carries no DC drop, with AC coupling into each stage
+  and into the output pair;
+- stage gate levels from a diode of the input device's density above an rppd at 0.25 to 0.3 VDD.
+
+#. Attempt 1. Range B adds a switched MIM across the degeneration of each stage (3.6 pF, a zero
+   near 37 MHz). The drive is 12.4 mV at tt and 11.3 to 15.4 mV over the corners where both
+   ranges settle, close to a window of plus or minus 15% about the tt values. Range B oscillates at tt (zero-phase gain
+   3.09, 124 cycles), ff_cold (7.32) and ff_hot (3.44), but lags 56 degrees at ss_cold (1.38,
+   380 cycles) and does not settle at ss_hot. The whole circuit lost its operating point at
+   ss_cold, because the switched MIM's inner nodes floated in range A. Fix: 1 Mohm of rhigh from
+   each inner node to vss.
+#. Attempt 2. 8 pF across the degeneration, and a switched high-pass at the second stage's gate
+   (6.5 kohm and 5 pF to a switch) for lead in range B. Range A: 2.81 (ss_cold) to 5.43 (ff_cold)
+   at the zero-phase point, 86 to 135 cycles, but 1.47 at ss_hot, where the kick run was still
+   growing at 400 cycles. Range B: 3.32 at tt (119 cycles), 1.74 at ss_cold (235 cycles,
+   -45 degrees), 1.22 at ss_hot (-29 degrees, no start-up), 5.62 and 2.65 at the ff corners.
+#. Attempt 3. Loads of 24 kohm, a second switched high-pass at the first stage, a wider output
+   pair and 100 fF range B low-pass caps on each stage. Range A now starts at ss_hot (1.75,
+   232 cycles, 11.2 mV), but range B reaches only 0.94 at ss_hot (-41 degrees). At ss_cold, where
+   the driver gain is highest and C_dum over-cancels by 22%, the residual loop crosses zero phase
+   above 80 MHz with gain left: stability_b gives pm_loop_deg of 26.3 degrees (16.8 without the
+   low-pass caps) and gm_feedthrough_db of 5.0 dB, so the locked pm_loop_b fails there. This is
+   review case T3.
+
+The driver gain at 40 MHz of attempt 3 runs from 2.17 (ss_hot) to 7.02 (ff_cold) in range A and
+1.30 to 4.09 in range B (driver bench), a spread of 3.2 with 2.2 of it from temperature alone.
+Each stage's gain is (R_L/2)/(R_S/2 + 1/g_m), and 1/g_m is as large as R_S/2 here, because a
+degenerated stage with resistor loads drops G (I R_S/2 + I/g_m) and only about 0.3 V is free at
+1.08 V. The PMOS-loaded stages avoid the drop but not the 1/g_m term, and the output pair's own
+gain, (g_m/I) (I R)/4 with I R set by the amplitude, falls as 1/T. So ss_hot, which needs the most
+gain, gets the least, and ss_cold, where the over-cancelled residual needs the least gain above
+80 MHz, gets the most.
+
+None of the three landed, because each misses a locked row that the first cut meets (range A
+start-up at ss_hot in attempts 1 and 2, pm_loop_b at ss_cold in attempt 3). cells/driver.spice
+keeps the first cut, and the offset stays. The next step is a driver whose gain really is a ratio
+over temperature, for example a stage in closed loop around a two-stage amplifier, or stage
+currents with a temperature slope that cancels the output pair's 1/T.
+
 Bench pitfalls
 --------------
 

@@ -326,11 +326,134 @@ own benches give.
        final amplitudes, and either run that still moves by more than 2% over its last 20 cycles
        fails the bench.
 
+Review of the second cut
+------------------------
+
+The second cut (drawn and extracted core, first-cut driver) was read and run as a new user would.
+Its cases and what the present circuit gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - what was run and what it gave
+   * - W1
+     - Range B does not sustain its 4 kohm resonator at tt, ss_cold or ss_hot (zero-phase loop
+       gain 0.55, 0.20 and 0.12).
+     - serious
+     - Cancellation offset, range B band-pass placed for the slow corners, ratio-set driver gain.
+     - The offset is built and drawn. Three driver attempts on it are in the design notes (range B
+       with the cancellation offset). The best reaches 3.32 at tt and 1.74 at ss_cold but 1.22 at
+       ss_hot, and the version that starts range A at ss_hot breaks pm_loop_b at ss_cold (26.3
+       degrees). startup_b, oscillation_b, oscillation_b_tt, startup_b_mismatch, loop_gain_a and
+       loop_gain_b stay listed.
+   * - W2
+     - The drive spreads from 19.0 to 49.9 mV, so the TIA, not the driver, limits at ff_hot.
+     - serious
+     - Supply-fraction limiter tail, drive near 15 mV at tt within 15%.
+     - Built in all three attempts: 11.3 to 15.4 mV over the corners where both ranges settle.
+       Not landed with them, so drive_window_a, drive_window_b, swing_a and swing_b are rows and
+       stay listed.
+   * - W3
+     - Driver headroom 1.6 mV at ff, 125 C, 1.08 V and -14.8 mV in mismatch.
+     - serious
+     - New driver with 40 mV everywhere.
+     - The attempts keep 32 mV or more at the five corners and at ff, 125 C, 1.08 V (driver
+       bench). Still listed on the first cut.
+   * - W4
+     - z_a 64.12 and z_b 75.58 dBohm at ss, bcs, 1.08 V, 125 C.
+     - moderate
+     - Raise T0 by about 1.5 times.
+     - Not attempted. crossing_z_b stays listed.
+   * - W5
+     - README lost its results table and ``make oscillator`` ran its mismatch samples.
+     - minor
+     - Generated table, nominal case only.
+     - ``make oscillator`` now runs ``--samples 0``. The generated README table is not built.
+   * - W6
+     - No row read the swing benches.
+     - minor
+     - Swing rows.
+     - swing_a and swing_b are rows of signoff/esscat.toml and run in CI.
+   * - W7
+     - The sense pin swings 0.58 of the drive at 40 MHz in range A.
+     - moderate
+     - More T0, and the frequency pull over corners in the datasheet.
+     - The oscillator bench prints sense_to_drive (0.55 to 0.61 on the attempts, schematic).
+       T0 was not raised and the model records were not rerun at every corner.
+
+Review of the third revision
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - what was run and what it gave
+   * - T1
+     - A 25 mV drive overruns the swing room at ss_hot and ff_hot.
+     - serious
+     - Drive near 15 mV at tt within 15%, follower replica, swing budget per corner.
+     - The study's swing budget at 15 mV leaves 16.6 mV in range A at ss_hot and -11.2 mV at
+       ff_hot, so the drive level alone does not close ff_hot. The follower replica is not built.
+   * - T2
+     - Headroom reads fail once the other blocks are drawn.
+     - serious
+     - Benches put in the schematic of every block they read.
+     - Not reached: cmfb, driver and bias are not drawn yet.
+   * - T3
+     - The over-cancelled residual crosses zero phase at high frequency with gain left.
+     - caveat
+     - The driver keeps falling above 100 MHz; stability at the crossings.
+     - Confirmed by attempt 3 at ss_cold: gm_feedthrough_db 5.0 dB and pm_loop_b 26.3 degrees.
+       With the first-cut driver the residual keeps 21.2 dB (A) and 26.6 dB (B) or more at the
+       five corners. ``make crossings`` runs the stability benches at ff with wcs passives.
+   * - T4
+     - With a ratio-set gain the ff corners may be the weakest.
+     - caveat
+     - The 1.6 rule at every corner.
+     - Not seen: on the degenerated attempts ss_hot is the weakest and ff_cold the strongest.
+   * - T5
+     - With exact cancellation at bcs, an electrode above 1 pF under-cancels at ff.
+     - caveat
+     - Electrode range in the datasheet from stepped runs.
+     - ``make review`` below: 6 dB or more from 0.8 to 1.1 pF at tt and ff_cold in both ranges.
+
+Residual loop with the offset, electrode stepped
+------------------------------------------------
+
+``make review`` steps the bench electrode from 0.8 to 1.2 pF at tt and ff_cold, with C_dum and
+its offset in place and the first-cut driver. gm_feedthrough_db, stability_a and stability_b on
+the core schematic:
+
+=========  =========  =======  =======  =======  =======
+corner     range      0.8 pF   0.9 pF   1.1 pF   1.2 pF
+=========  =========  =======  =======  =======  =======
+tt         A          14.2     18.6     43.0     15.9
+tt         B          29.5     33.0     35.6     15.1
+ff_cold    A          14.9     24.7     11.7     6.2
+ff_cold    B          29.0     32.7     10.0     4.2
+=========  =========  =======  =======  =======  =======
+
+At nominal (1 pF) the residual keeps 27.6 dB (A) and 36.0 dB (B) at tt, and 33.4 and 26.6 dB at
+ff_cold. pm_loop stays at 50.4 degrees or more and pm_cm at 56.6 degrees or more in every step.
+The electrode range over which the residual keeps 6 dB at these two corners is therefore 0.8 to
+1.1 pF. The other corners were not stepped.
+
 Residual loop with C_dum 20% high and low
 -----------------------------------------
 
-``make review`` sets the bench electrode so that C_dum is exactly 20% high and low against it,
-on top of the corner's own MIM value. stability_a and stability_b, schematic core:
+Before the cancellation offset, ``make review`` set the bench electrode so that C_dum was exactly
+20% high and low against it, on top of the corner's own MIM value. stability_a and stability_b,
+schematic core, first-cut driver, no offset:
 
 ========  ==============  =================  =================
 corner    C_dum           gm_feedthrough A   gm_feedthrough B

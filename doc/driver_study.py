@@ -33,8 +33,18 @@ CORNER = {
     "ff_hot": ("bcs", 125),
 }
 
-# C_dum against the fixed 1 pF electrode: 10% low at the fast corners, 10% high at the slow ones
-RESIDUAL = {"tt": 0.0, "ss_cold": -0.1, "ss_hot": -0.1, "ff_cold": 0.1, "ff_hot": 0.1}
+# CANCELLATION
+# C_dum and its offset (10/9 of a 1 pF electrode at typical MIM) against the electrode. A positive
+# residual is under-cancelled. Without the offset C_dum is 10% low at the fast corners and 10% high
+# at the slow ones.
+OFFSET = 1 / 9
+
+
+def residual(corner, electrode=1.0, offset=OFFSET):
+    return electrode - (1 + offset) * MIM[CORNER[corner][0]]
+
+
+RESIDUAL = {corner: residual(corner, offset=0.0) for corner in CORNERS}
 
 # DRIVER SHAPINGS
 # Corner frequencies in Hz at typical, in-band gain from TIA output to drive pin, and the number
@@ -55,6 +65,16 @@ OUTPUT_POLE = 450e6
 # Driver gain at 40 MHz against typical, as a g_m R driver without degeneration gave it on the
 # oscillator probe (range B, constant-gm bias).
 GM_R_SPREAD = {"tt": 1.0, "ss_cold": 0.888, "ss_hot": 0.745, "ff_cold": 1.224, "ff_hot": 0.949}
+
+# The same for the degenerated two-stage driver of the third revision's third attempt (driver
+# bench, range B), whose stage gains still carry 1/g_m at 1.08 V.
+DEGENERATED_SPREAD = {"tt": 1.0, "ss_cold": 1.07, "ss_hot": 0.46, "ff_cold": 1.43, "ff_hot": 0.68}
+
+# SWING
+# Recorded swing runs: DC margin in mV and its loss per mV of drive (fundamental, peak).
+SWING = {("a", "ss_hot"): (45.0, 2.1), ("a", "ff_hot"): (49.0, 3.65), ("b", "ff_hot"): (49.0, 3.65)}
+DRIVE_TT_MV = 15.0
+SUPPLY = {"tt": 1.2, "ss_cold": 1.08, "ss_hot": 1.08, "ff_cold": 1.32, "ff_hot": 1.32}
 
 
 def rc_scale(corner):
@@ -111,11 +131,12 @@ def loop_figures(freq, z, drive, resistance, residual):
     return gain, phase_40m, margin
 
 
-def study(runs, name, shaping, widen=1.0, spread=None):
+def study(runs, name, shaping, widen=1.0, spread=None, offset=0.0, spread_name="g_m R"):
     print(f"\n{name}" + (f", TIA lag cut by {widen:g}" if widen != 1.0 else "")
-          + (", driver gain spread as g_m R" if spread else ""))
+          + (f", driver gain spread as {spread_name}" if spread else "")
+          + (f", offset {offset:.3f} of C_dum" if offset else ""))
     print(f"{'range':6}{'corner':10}{'zero-phase gain':>17}{'phase at 40 MHz':>17}"
-          f"{'residual':>10}{'margin dB':>11}")
+          f"{'residual':>10}{'margin dB':>11}" + (f"{'at +10%':>9}{'at +20%':>9}" if offset else ""))
     for range_name, parameters in shaping.items():
         gains = []
         for corner in CORNERS:
@@ -124,14 +145,29 @@ def study(runs, name, shaping, widen=1.0, spread=None):
             # and positive in band
             z = z * np.sign(z[np.argmin(np.abs(freq - 10e6))].real)
             drive = driver(freq, corner, spread=spread, **parameters)
-            residual = RESIDUAL[corner]
-            gain, phase, margin = loop_figures(freq, z, drive, RESONATOR_OHM[range_name], residual)
+            error = residual(corner, offset=offset)
+            gain, phase, margin = loop_figures(freq, z, drive, RESONATOR_OHM[range_name], error)
             gains.append(gain)
-            print(f"{range_name.upper():6}{corner:10}{gain:17.2f}{phase:17.1f}"
-                  f"{100 * residual:+9.0f}%{margin:11.1f}")
+            line = (f"{range_name.upper():6}{corner:10}{gain:17.2f}{phase:17.1f}"
+                    f"{100 * error:+9.0f}%{margin:11.1f}")
+            if offset:
+                for electrode in (1.1, 1.2):
+                    stepped = residual(corner, electrode, offset)
+                    line += f"{loop_figures(freq, z, drive, RESONATOR_OHM[range_name], stepped)[2]:9.1f}"
+            print(line)
         finite = [gain for gain in gains if math.isfinite(gain) and gain > 0]
         if len(finite) == len(gains):
             print(f"{range_name.upper():6}{'spread':10}{max(finite) / min(finite):17.2f}")
+
+
+def swing_budget():
+    """Drive amplitude at each corner with a supply-fraction limiter and the swing margin it leaves."""
+    print("\nswing budget, drive near 15 mV at tt and proportional to the supply")
+    print(f"{'range':6}{'corner':10}{'drive mV':>10}{'DC margin mV':>14}{'mV per mV':>11}{'margin mV':>11}")
+    for (range_name, corner), (margin, slope) in SWING.items():
+        drive = DRIVE_TT_MV * SUPPLY[corner] / SUPPLY["tt"]
+        print(f"{range_name.upper():6}{corner:10}{drive:10.1f}{margin:14.1f}{slope:11.2f}"
+              f"{margin - slope * drive:11.1f}")
 
 
 def main(argv):
@@ -142,6 +178,13 @@ def main(argv):
         study(runs, name, shaping)
     study(runs, "chosen", SHAPINGS["chosen"], widen=1.2)
     study(runs, "chosen", SHAPINGS["chosen"], spread=GM_R_SPREAD)
+
+    # THIRD REVISION
+    for name in ("first cut, low-pass at 28 MHz", "chosen"):
+        study(runs, name, SHAPINGS[name], offset=OFFSET)
+    study(runs, "chosen", SHAPINGS["chosen"], spread=DEGENERATED_SPREAD, offset=OFFSET,
+          spread_name="the degenerated attempt")
+    swing_budget()
     return 0
 
 

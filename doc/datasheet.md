@@ -120,8 +120,8 @@ It holds, for each range:
 
 - the TIA as z (s + w_z)/(s + w_l) / ((1 + s/w_p)(1 + s/(w_n q_n) + s^2/w_n^2)) from the current
   into sense (less the dummy electrode's current) to the differential output, with an input
-  resistance rin at sense, a white input-referred noise current and a tanh limit on the output
-  swing (vsw). The lag pair (w_z, w_l) follows the rise of Z below a few MHz;
+  resistance rin at sense, a white input-referred noise current and a limiter with a knee on
+  the output swing, x / (1 + |x/vsw|^(2 knee))^(1/(2 knee)). The lag pair (w_z, w_l) follows the rise of Z below a few MHz;
 - the driver as an input coupling high-pass (fl), a pre-amplifier pole (fh) and a gain gd into a
   tanh limit of vlim, driven through rdrv, so the electrode load sets its output pole;
 - the supply current idd and the range pin, which selects range B above vdd/2.
@@ -132,8 +132,9 @@ the TIA fixture, its noise from .noise, its swing and the driver's limit from sh
 sweeps at 40 MHz, and the driver's response from .ac of the driver with the 2 pF electrode load.
 The bench then runs the model in the same fixture and prints its bandwidth error against the
 transistors, the larger of the two ranges, for the model_bandwidth row. The model has no flicker
-noise, and its tanh compresses the TIA's output earlier than the transistors' harder clip (2%
-against under 1% at 50 uA in range A at tt), which stays open in signoff/pending.
+noise. Its limiter follows the transistors' clip within 0.5 points of compression up to 200 uA in
+range A at tt and ss_hot (model bench, extracted core, design notes). The model records below were
+made before the knee limiter and the cancellation offset, and were not run again.
 
 ### Long records on the model
 
@@ -220,6 +221,15 @@ The drawn core passes the kit's DRC with no violation and matches its schematic 
 
 Both plots are drawn by `make plots` (doc/plots.py) from the raw files of the extracted run.
 
+## Electrode tolerance
+
+C_dum and its cancellation offset (1.11 pF at typical MIM) cancel the feedthrough of a 1 pF
+electrode exactly at the thin MIM corner and over-cancel it elsewhere. With the electrode stepped
+from 0.8 to 1.2 pF (`make review`, stability_a and stability_b on the core schematic, first-cut
+driver), the residual feedthrough loop keeps 6 dB of gain margin from 0.8 to 1.1 pF at tt and
+ff_cold in both ranges. At 1.2 pF range B keeps 4.2 dB at ff_cold. The other corners were not
+stepped.
+
 ## Open items
 
 The rows that are unmet are listed in signoff/pending with their best figures and reasons. In
@@ -228,19 +238,21 @@ short:
 - Range B does not sustain its 4 kohm resonator at tt, ss_cold and ss_hot (startup_b,
   oscillation_b, oscillation_b_tt, startup_b_mismatch). It oscillates at ff_cold (244 cycles,
   28.6 mV of drive) and ff_hot (414 cycles, 30.8 mV), both from the oscillator_b bench of the
-  extracted run. The driver attempts and the analysis are in the design notes. No driver shaping gives both 6 dB of
-  residual feedthrough margin and start-up within 400 cycles while C_dum spreads by 10%, so the fix
-  belongs in the C0 cancellation or in the core.
+  extracted run, before the offset. A cancellation offset of a ninth of C_dum now keeps every
+  locked corner from under-cancelling, and the residual loop keeps 26.6 dB or more in range B
+  (stability_b, core schematic). Three driver attempts on it are recorded in the design notes.
+  Their gain still carries 1/g_m and falls by about 2.2 times from cold to hot, so range B starts
+  at ss_hot only where ss_cold loses pm_loop_b. The first-cut driver stays.
 - The first-cut driver keeps only 17.7 mV of V_DS - V_DSsat at the hot corners and 1.6 mV at ff,
   125 C, 1.08 V, against 40 mV (headroom_margin, headroom_low_supply), and one device leaves
   saturation in one mismatch sample at ff_hot (headroom_mismatch). Every TIA and CMFB device
   keeps 44.7 mV or more. These figures come from the headroom bench of the extracted run, which
   simulates the core's schematic.
 - Over a settled cycle the TIA leaves saturation before the driver limits at the hot corners
-  (swing_margin, from the swing_a and swing_b benches on the core's schematic), and z_b falls to
+  (swing_a and swing_b, now rows, from the swing benches on the core's schematic), the drive
+  amplitude spreads beyond 15 mV plus or minus 15% (drive_window_a, drive_window_b), and the
+  zero-phase loop gain falls below 1.6 at the slow corners (loop_gain_a, loop_gain_b), and z_b falls to
   75.6 dBohm at ss transistors with bcs passives, 1.08 V, 125 C (crossing_z_b, from
   `make crossings` on the extracted core). Both come from the design review and are not fixed.
-- The model's tanh compresses the TIA's output earlier than the transistors' hard clip
-  (model_form, from the model bench at tt). A limiter with a knee would follow it, and is not
-  built. The model's dummy electrode (cdum) stays at 1 pF and does not follow the MIM corner, so
+- The model's dummy electrode (cdum) stays at 1 pF and does not follow the MIM corner, so
   the model does not show the residual feedthrough's spread over corners.
