@@ -252,9 +252,11 @@ for x, trunk in ((xp_x, xp_trunk), (xn_x, xn_trunk)):
     top_drop(x, trunk, 4)
 
 # drive leaves from its ring unit
-box(METAL[5], column_x(13) + UNIT, drive_y - 0.5, mirror(LEFT["vdd"]) + 3.2, drive_y + 0.5)
-via(mirror(LEFT["vdd"]) + 3.0, drive_y, 2, 5)
-port("drive", 2, mirror(LEFT["vdd"]) + 3.0, drive_y)
+# The port sits just past the vdd track and clear of the gn divider, because drive running over one
+# gate divider would couple into that follower gate alone.
+box(METAL[5], column_x(13) + UNIT, drive_y - 0.5, mirror(LEFT["vdd"]) + 1.5, drive_y + 0.5)
+via(mirror(LEFT["vdd"]) + 1.3, drive_y, 2, 5)
+port("drive", 2, mirror(LEFT["vdd"]) + 1.3, drive_y)
 
 # ring to vss, below and above
 for x in (20.0, mirror(20.0)):
@@ -466,9 +468,11 @@ for sign, a_track, g_trunk, gate_x in ((-1, LEFT["ap"], gp_trunk, CENTRE - 22.0)
     hwire(4, g_trunk, bottom_tab, gate_x)
 
 # follower gate and cascode dividers, pads on top
+# A right-hand copy is offset by its width less 0.4 um to mirror the left-hand one.
+divider_pads = {}
 for sign in (-1, 1):
-    upper = device("rhigh", mirror(-14.0) + 1.18 if sign > 0 else -14.0, 232.0, rotate=True, w="0.5u", l="116u", b=1)
-    lower = device("rhigh", mirror(-17.0) + 5.26 if sign > 0 else -17.0, 232.0, rotate=True, w="0.5u", l="120u", b=7)
+    upper = device("rppd", mirror(-11.3) + 6.62 if sign > 0 else -11.3, 232.0, rotate=True, w="0.5u", l="121u", b=9)
+    lower = device("rhigh", mirror(-19.74) + 5.26 if sign > 0 else -19.74, 232.0, rotate=True, w="0.5u", l="120u", b=7)
     g_trunk = gp_trunk if sign < 0 else gn_trunk
     vdd_pad = upper[1] if sign < 0 else upper[0]
     g_pad = upper[0] if sign < 0 else upper[1]
@@ -477,6 +481,7 @@ for sign in (-1, 1):
     g_pad2 = lower[1] if sign < 0 else lower[0]
     vicm_pad = lower[0] if sign < 0 else lower[1]
     drop(g_pad2.x, g_pad2.y, 1, g_trunk)
+    divider_pads[sign] = vdd_pad, g_pad2
     track = LEFT["vicm"] if sign < 0 else mirror(LEFT["vicm"])
     drop(vicm_pad.x, vicm_pad.y, 1, 234.0)
     hwire(4, 234.0, vicm_pad.x, track)
@@ -485,10 +490,10 @@ for sign in (-1, 1):
     vdd_track = LEFT["vdd"] if sign < 0 else mirror(LEFT["vdd"])
     via(vdd_track, vdd_high, 3, 4)
     vwire(3, vdd_track, vdd_low, vdd_high, 0.8)
-hwire(4, gn_trunk, CENTRE - 6.0, mirror(-17.25))
+hwire(4, gn_trunk, CENTRE - 6.0, divider_pads[1][1].x)
 
-fct = device("rhigh", -24.0, 232.0, rotate=True, w="0.5u", l="120u", b=3)
-fcb = device("rhigh", -28.0, 232.0, rotate=True, w="0.5u", l="110u", b=0)
+fct = device("rhigh", -26.74, 232.0, rotate=True, w="0.5u", l="120u", b=3)
+fcb = device("rhigh", -30.74, 232.0, rotate=True, w="0.5u", l="110u", b=0)
 drop(fct[1].x, fct[1].y, 1, vdd_high)
 drop(fct[0].x, fct[0].y, 1, vcas_trunk)
 top_pad, low_pad = sorted(fcb, key=lambda point: -point.y)
@@ -497,8 +502,8 @@ drop(low_pad.x, low_pad.y, 1, 108.0)
 hwire(4, 108.0, low_pad.x, LEFT["vicm"])
 via(LEFT["vicm"], 108.0, 3, 4)
 hwire(4, vcas_trunk, top_pad.x, CENTRE + 50.0)
-hwire(4, vdd_high, fct[1].x, mirror(-14.25), 1.0)
-hwire(4, gp_trunk, -17.25, CENTRE + 22.0)
+hwire(4, vdd_high, fct[1].x, divider_pads[1][0].x, 1.0)
+hwire(4, gp_trunk, divider_pads[-1][1].x, CENTRE + 22.0)
 
 # follower cascode capacitor above the cascode
 cap_x, cap_y = CENTRE - 60.0, 270.0

@@ -206,7 +206,7 @@ oscillates only at the fast corners.
 | quantity | value | run |
 |---|---|---|
 | supply power, idle, range A, tt | 4.567 mW (3.81 mA at 1.2 V) | power bench at tt, extracted core, `signoff run signoff/esscat.toml` |
-| area of the drawn core | 107,055 um2 (tia_core: core amplifier, followers, R_D, 14 x 13 units of MIM with its dummy ring) | `signoff run signoff/tia_core.toml` |
+| area of the drawn core | 107,996 um2 (tia_core: core amplifier, followers, R_D, 14 x 13 units of MIM with its dummy ring) | `signoff run signoff/tia_core.toml` |
 
 The CMFB, the driver and the bias are not drawn yet, so the area of the whole IP is not known.
 The drawn core passes the kit's DRC with no violation and matches its schematic in LVS.
