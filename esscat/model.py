@@ -1,3 +1,4 @@
+import itertools
 import math
 import os
 import re
@@ -24,6 +25,7 @@ LAG_LOWEST_HZ = 1e3
 LAG_HIGHEST_HZ = 20e6
 LAG_RATIO_MAX = 1e3
 FIT_SPAN = 2.0                 # fit band ends at FIT_SPAN times the -3 dB frequency
+DRIVER_BAND_DB = 20.0          # the driver fit takes the gain within this of its peak
 ONE_DB = 10 ** (-1 / 20)
 KNEE_LOWEST = 0.5
 KNEE_HIGHEST = 20.0
@@ -135,11 +137,23 @@ def input_pole(freq, rin, capacitance=ELECTRODE_F):
     return 1 / (1 + 2j * np.pi * np.asarray(freq, dtype=float) * rin * capacitance)
 
 
-def driver_response(freq, gd, fl, fh, rdrv, load=DRIVE_LOAD_F):
-    """Drive pin over the differential input: coupling, pre-amplifier pole and output pole."""
+def driver_response(freq, gd, fl, fh, fx, rdrv, fsw=None, shelf=None, load=DRIVE_LOAD_F):
+    """Drive pin over the differential input, as the model's driver gives it.
+
+    Range A has four coupling high-passes at fl. Range B, given fsw and shelf, keeps two of them
+    and has two switched gates s F / (s + wl F), F = (shelf + s/wsw) / (1 + s/wsw). Then come
+    the pole pair at fh, the extra pole at fx and the output pole of rdrv with load.
+    """
     s = 2j * np.pi * np.asarray(freq, dtype=float)
-    coupling = (s / (2 * np.pi * fl)) / (1 + s / (2 * np.pi * fl))
-    return gd * coupling / (1 + s / (2 * np.pi * fh)) / (1 + s * rdrv * load)
+    wl = 2 * np.pi * fl
+    coupling = s / (s + wl)
+    if fsw is None:
+        highpass = coupling ** 4
+    else:
+        shunt = (shelf + s / (2 * np.pi * fsw)) / (1 + s / (2 * np.pi * fsw))
+        highpass = coupling ** 2 * (s * shunt / (s + wl * shunt)) ** 2
+    lowpass = 1 / ((1 + s / (2 * np.pi * fh)) ** 2 * (1 + s / (2 * np.pi * fx)))
+    return gd * highpass * lowpass / (1 + s * rdrv * load)
 
 
 def tanh_fundamental(amplitude, limit):
@@ -177,17 +191,6 @@ def _band(freq, response, start, stop, what):
         raise measure.MeasureError(f"{what}: fewer than 20 points between {start:g} and "
                                    f"{stop:g} Hz")
     return freq[inside], response[inside]
-
-
-def upper_corner(freq, response, what="upper_corner"):
-    """First frequency above the peak of |response| where it falls 3 dB below that peak."""
-    magnitude = np.abs(response)
-    peak = int(np.argmax(magnitude))
-    below = np.nonzero(magnitude[peak:] <= magnitude[peak] * math.sqrt(0.5))[0]
-    if below.size == 0:
-        raise measure.MeasureError(f"{what}: the response does not fall 3 dB below its peak "
-                                   f"by {freq[-1]:g} Hz")
-    return float(freq[peak + below[0]])
 
 
 def _log_ratio(model, target):
@@ -253,59 +256,74 @@ def fit_tia(freq, z, rin, start=TIA_FIT_START_HZ):
         float(100 * np.sqrt(np.mean(np.abs(error) ** 2)))
 
 
-def fit_driver(responses, rdrv, load=DRIVE_LOAD_F):
-    """gd and fh of each range and their shared fl from the driver's gain, v(drive)/v(in).
+def driver_band(freq, gain, what="driver_band"):
+    """The part of the sweep around the peak of |gain| that stays within DRIVER_BAND_DB of it."""
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain)
+    if freq.ndim != 1 or gain.shape != freq.shape or freq.size < 2:
+        raise measure.MeasureError(f"{what}: frequency and gain must be 1-D and of one length")
+    if not np.all(np.isfinite(freq)) or not np.all(np.isfinite(gain)):
+        raise measure.MeasureError(f"{what}: the gain holds NaN or inf")
+    magnitude = np.abs(gain)
+    peak = int(np.argmax(magnitude))
+    inside = magnitude >= magnitude[peak] * 10 ** (-DRIVER_BAND_DB / 20)
+    below = np.nonzero(~inside[:peak])[0]
+    above = np.nonzero(~inside[peak:])[0]
+    if below.size == 0 or above.size == 0:
+        raise measure.MeasureError(f"{what}: the gain does not fall {DRIVER_BAND_DB:g} dB below "
+                                   f"its peak on both sides between {freq[0]:g} and "
+                                   f"{freq[-1]:g} Hz")
+    start, stop = below[-1] + 1, peak + above[0]
+    if stop - start < 20:
+        raise measure.MeasureError(f"{what}: fewer than 20 points within {DRIVER_BAND_DB:g} dB "
+                                   f"of the peak")
+    return freq[start:stop], gain[start:stop]
 
-    responses maps a range name to (freq, gain). The output pole is rdrv with load and is not
-    fitted. Returns ({'gd_a': ..., 'fh_a': ..., 'fl': ...}, rms error in percent).
+
+def _corners(freq, gain):
+    half = np.nonzero(np.abs(gain) >= np.abs(gain).max() * math.sqrt(0.5))[0]
+    return float(freq[half[0]]), float(freq[half[-1]])
+
+
+def fit_driver(freq, gain, rdrv, switched=False, load=DRIVE_LOAD_F):
+    """gd, fl, fh and fx of one range of the model's driver from its gain, v(drive)/v(in).
+
+    With switched, the range also has fsw and shelf of its two switched gates (range B). The
+    output pole is rdrv with load and is not fitted. The fit runs on the log of the complex
+    ratio over driver_band. Returns the parameters and the rms error of the fit in percent.
     """
-    names = list(responses)
-    bands = {}
-    for name in names:
-        freq, gain = responses[name]
-        what = f"fit_driver {name}"
-        bands[name] = _band(freq, gain, np.asarray(freq, dtype=float)[0],
-                            FIT_SPAN * upper_corner(freq, gain, what), what)
-    signs = {}
-    peaks = {}
-    for name in names:
-        freq, gain = bands[name]
-        peak = int(np.argmax(np.abs(gain)))
-        signs[name] = _sign(gain[peak], f"fit_driver {name}")
-        peaks[name] = (float(freq[peak]), float(abs(gain[peak])), upper_corner(freq, gain))
+    what = "fit_driver"
+    freq, gain = driver_band(freq, gain, what)
+    peak = int(np.argmax(np.abs(gain)))
+    sign = _sign(gain[peak], what)
+    size = float(np.abs(gain[peak]))
+    low, high = _corners(freq, gain)
+    names = ["gd", "fl", "fh", "fx"] + (["fsw", "shelf"] if switched else [])
 
     def unpack(p):
-        fl = math.exp(p[0])
-        return fl, {name: (signs[name] * math.exp(p[1 + 2 * index]), math.exp(p[2 + 2 * index]))
-                    for index, name in enumerate(names)}
+        params = {name: float(value) for name, value in zip(names, np.exp(p))}
+        params["gd"] *= sign
+        return params
 
     def residual(p):
-        fl, each = unpack(p)
-        return np.concatenate([_log_ratio(driver_response(bands[name][0], gd, fl, fh, rdrv, load),
-                                          bands[name][1])
-                               for name, (gd, fh) in each.items()])
+        return _log_ratio(driver_response(freq, rdrv=rdrv, load=load, **unpack(p)), gain)
 
-    low = min(peaks[name][0] for name in names)
-    starts = []
-    for factor in (0.05, 0.2, 1.0):
-        start = [math.log(factor * low)]
-        for name in names:
-            start += [math.log(peaks[name][1]), math.log(peaks[name][2])]
-        starts.append(start)
-    lower, upper = [math.log(1e3)], [math.log(10 * low)]
-    for name in names:
-        lower += [math.log(peaks[name][1]) - 3, math.log(0.1 * peaks[name][2])]
-        upper += [math.log(peaks[name][1]) + 3, math.log(100 * peaks[name][2])]
-    best = _solve(residual, starts, lower, upper, "fit_driver")
-    fl, each = unpack(best.x)
-    params = {"fl": fl}
-    errors = []
-    for name, (gd, fh) in each.items():
-        params[f"gd_{name}"] = gd
-        params[f"fh_{name}"] = fh
-        freq, gain = bands[name]
-        errors.append(driver_response(freq, gd, fl, fh, rdrv, load) / gain - 1)
-    error = np.concatenate(errors)
+    # bounds and starts against the -3 dB corners
+    lower = {"gd": size / 20, "fl": 1e-3 * low, "fh": 0.1 * high, "fx": 0.3 * high,
+             "fsw": 0.05 * low, "shelf": 1e-3}
+    upper = {"gd": 20 * size, "fl": 2 * low, "fh": 100 * high, "fx": 1000 * high,
+             "fsw": 20 * low, "shelf": 1.0}
+    guesses = {"gd": [1.2 * size], "fh": [high, 2 * high],
+               "fx": [0.5 * high, 3 * high, 10 * high]}
+    if switched:
+        guesses.update(fl=[0.05 * low, 0.2 * low], fsw=[0.7 * low, 2 * low], shelf=[0.2, 0.5])
+    else:
+        guesses.update(fl=[0.3 * low, 0.6 * low])
+    starts = [np.log(start) for start in itertools.product(*(guesses[name] for name in names))]
+    best = _solve(residual, starts, np.log([lower[name] for name in names]),
+                  np.log([upper[name] for name in names]), what)
+    params = unpack(best.x)
+    error = driver_response(freq, rdrv=rdrv, load=load, **params) / gain - 1
     return params, float(100 * np.sqrt(np.mean(np.abs(error) ** 2)))
 
 
@@ -522,13 +540,17 @@ def fit_parameters(tia, driver):
                          f"is the largest output swept, a floor, and knee_{name} is {FLOOR_KNEE:g}")
 
     # DRIVER
-    drive_fit, errors["driver_fit_error_pct"] = fit_driver(
-        {name: (driver[name]["freq"], driver[name]["gain"]) for name in RANGES}, rdrv)
+    drive_fits = {}
+    for name in RANGES:
+        drive_fits[name], errors[f"driver_fit_error_{name}_pct"] = fit_driver(
+            driver[name]["freq"], driver[name]["gain"], rdrv, switched=name == "b")
+    errors["driver_fit_error_pct"] = max(errors[f"driver_fit_error_{name}_pct"] for name in RANGES)
+
+    # DRIVER LIMITING
     linear, scaled, after = [], [], []
     output_pole = abs(1 / (1 + 2j * math.pi * SIGNAL_HZ * rdrv * DRIVE_LOAD_F))
     for name in RANGES:
-        ahead = abs(driver_response(SIGNAL_HZ, drive_fit[f"gd_{name}"], drive_fit["fl"],
-                                    drive_fit[f"fh_{name}"], rdrv)) / output_pole
+        ahead = abs(driver_response(SIGNAL_HZ, rdrv=rdrv, **drive_fits[name])) / output_pole
         measured = abs(measure.value_at(driver[name]["freq"], driver[name]["gain"], SIGNAL_HZ))
         linear.append(ahead * driver[name]["swing_input"])
         scaled.append(driver[name]["swing_output"] * ahead * output_pole / measured)
@@ -549,11 +571,13 @@ def fit_parameters(tia, driver):
     for name in RANGES:
         parameters[f"rin_{name}"] = rin[name]
     parameters["vocm"] = tia["a"]["vocm"]
-    for name in RANGES:
-        parameters[f"gd_{name}"] = drive_fit[f"gd_{name}"]
-    parameters["fl"] = drive_fit["fl"]
-    for name in RANGES:
-        parameters[f"fh_{name}"] = drive_fit[f"fh_{name}"]
+    for key in ("gd", "fl"):
+        for name in RANGES:
+            parameters[f"{key}_{name}"] = drive_fits[name][key]
+    parameters.update(fsw_b=drive_fits["b"]["fsw"], shelf_b=drive_fits["b"]["shelf"])
+    for key in ("fh", "fx"):
+        for name in RANGES:
+            parameters[f"{key}_{name}"] = drive_fits[name][key]
     parameters.update(vlim=vlim, rdrv=rdrv, vdrive=driver["a"]["vdrive"], idd=tia["a"]["idd"])
     return parameters, errors, notes
 
@@ -616,9 +640,11 @@ def main():
         _emit(f"lag_zero_{name}_mhz", parameters[f"lag_zero_{name}"] / 1e6)
         _emit(f"lag_pole_{name}_mhz", parameters[f"lag_pole_{name}"] / 1e6)
     _emit("rdrv_ohm", parameters["rdrv"])
-    _emit("fl_mhz", parameters["fl"] / 1e6)
-    for name in RANGES:
-        _emit(f"fh_{name}_mhz", parameters[f"fh_{name}"] / 1e6)
+    for key in ("fl", "fh", "fx"):
+        for name in RANGES:
+            _emit(f"{key}_{name}_mhz", parameters[f"{key}_{name}"] / 1e6)
+    _emit("fsw_b_mhz", parameters["fsw_b"] / 1e6)
+    _emit("shelf_b", parameters["shelf_b"])
     for name, value in errors.items():
         _emit(name, value)
     return 0

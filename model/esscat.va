@@ -10,7 +10,9 @@ module esscat_model(sense, drive, outp, outn, range_pin, vdd, vss);
     // filter states
     electrical tia_pole_a, tia_lag_a, tia_slope_a, tia_out_a;
     electrical tia_pole_b, tia_lag_b, tia_slope_b, tia_out_b;
-    electrical drv_coupled, drv_pre_a, drv_pre_b;
+    electrical drv_hp1_a, drv_hp2_a, drv_hp3_a, drv_hp4_a, drv_lp1_a, drv_lp2_a, drv_pre_a;
+    electrical drv_hp1_b, drv_hp2_b, drv_gate1_b, drv_shunt1_b, drv_gate2_b, drv_shunt2_b;
+    electrical drv_lp1_b, drv_lp2_b, drv_pre_b;
 
     // TIA, range A and range B
     parameter real z_a = 2000 from (-inf:inf);          // differential transimpedance in band, ohm
@@ -40,9 +42,14 @@ module esscat_model(sense, drive, outp, outn, range_pin, vdd, vss);
     // driver
     parameter real gd_a = 1.5 from (-inf:inf);          // in-band gain, differential TIA output to drive
     parameter real gd_b = 1.5 from (-inf:inf);
-    parameter real fl = 3e6 from (0:inf);               // input coupling corner
-    parameter real fh_a = 200e6 from (0:inf);           // pre-amplifier pole
-    parameter real fh_b = 30e6 from (0:inf);
+    parameter real fl_a = 1.7e6 from (0:inf);           // coupling corner, one a stage
+    parameter real fl_b = 1.5e6 from (0:inf);
+    parameter real fsw_b = 17e6 from (0:inf);           // switched gate corner, range B
+    parameter real shelf_b = 0.3 from (0:1];            // switched gate gain well below fsw_b
+    parameter real fh_a = 165e6 from (0:inf);           // stage pole pair
+    parameter real fh_b = 150e6 from (0:inf);
+    parameter real fx_a = 1.6e9 from (0:inf);           // extra real pole above the pair
+    parameter real fx_b = 700e6 from (0:inf);
     parameter real vlim = 0.1 from (0:inf);             // limited drive amplitude, peak
     parameter real rdrv = 160 from (0:inf);
     parameter real vdrive = 0.9;
@@ -96,10 +103,35 @@ module esscat_model(sense, drive, outp, outn, range_pin, vdd, vss);
         I(outp, vss) <+ (V(outp, vss) - vocm - 0.5 * vod) / rout;
         I(outn, vss) <+ (V(outn, vss) - vocm + 0.5 * vod) / rout;
 
-        // DRIVER BAND-PASS
-        I(drv_coupled) <+ V(drv_coupled) + (ddt(V(drv_coupled)) - ddt(V(outp, outn))) / (`M_TWO_PI * fl);
-        I(drv_pre_a) <+ V(drv_pre_a) + ddt(V(drv_pre_a)) / (`M_TWO_PI * fh_a) - V(drv_coupled);
-        I(drv_pre_b) <+ V(drv_pre_b) + ddt(V(drv_pre_b)) / (`M_TWO_PI * fh_b) - V(drv_coupled);
+        // DRIVER BAND-PASS, RANGE A
+        // (s / (s + wl))^4 / (1 + s / wh)^2 / (1 + s / wx), one coupling high-pass a stage
+        I(drv_hp1_a) <+ V(drv_hp1_a) + (ddt(V(drv_hp1_a)) - ddt(V(outp, outn))) / (`M_TWO_PI * fl_a);
+        I(drv_hp2_a) <+ V(drv_hp2_a) + (ddt(V(drv_hp2_a)) - ddt(V(drv_hp1_a))) / (`M_TWO_PI * fl_a);
+        I(drv_hp3_a) <+ V(drv_hp3_a) + (ddt(V(drv_hp3_a)) - ddt(V(drv_hp2_a))) / (`M_TWO_PI * fl_a);
+        I(drv_hp4_a) <+ V(drv_hp4_a) + (ddt(V(drv_hp4_a)) - ddt(V(drv_hp3_a))) / (`M_TWO_PI * fl_a);
+        I(drv_lp1_a) <+ V(drv_lp1_a) + ddt(V(drv_lp1_a)) / (`M_TWO_PI * fh_a) - V(drv_hp4_a);
+        I(drv_lp2_a) <+ V(drv_lp2_a) + ddt(V(drv_lp2_a)) / (`M_TWO_PI * fh_a) - V(drv_lp1_a);
+        I(drv_pre_a) <+ V(drv_pre_a) + ddt(V(drv_pre_a)) / (`M_TWO_PI * fx_a) - V(drv_lp2_a);
+
+        // DRIVER BAND-PASS, RANGE B
+        // Two stages keep the plain coupling high-pass. The gates of the other two carry the
+        // switched RC shunt, which passes shelf of the signal from shelf wl to shelf wsw and all
+        // of it above wsw, so each is s F / (s + wl F) with F = (shelf + s / wsw) / (1 + s / wsw).
+        // On gate g, shunt m and input u this reads d(u - g)/dt = wl g + (1 - shelf) wsw (g - m)
+        // and dm/dt = shelf wsw (g - m).
+        I(drv_hp1_b) <+ V(drv_hp1_b) + (ddt(V(drv_hp1_b)) - ddt(V(outp, outn))) / (`M_TWO_PI * fl_b);
+        I(drv_hp2_b) <+ V(drv_hp2_b) + (ddt(V(drv_hp2_b)) - ddt(V(drv_hp1_b))) / (`M_TWO_PI * fl_b);
+        I(drv_gate1_b) <+ V(drv_gate1_b) + (ddt(V(drv_gate1_b)) - ddt(V(drv_hp2_b))) / (`M_TWO_PI * fl_b)
+                          + (1 - shelf_b) * (fsw_b / fl_b) * V(drv_gate1_b, drv_shunt1_b);
+        I(drv_shunt1_b) <+ ddt(V(drv_shunt1_b)) / (`M_TWO_PI * fsw_b)
+                           - shelf_b * V(drv_gate1_b, drv_shunt1_b);
+        I(drv_gate2_b) <+ V(drv_gate2_b) + (ddt(V(drv_gate2_b)) - ddt(V(drv_gate1_b))) / (`M_TWO_PI * fl_b)
+                          + (1 - shelf_b) * (fsw_b / fl_b) * V(drv_gate2_b, drv_shunt2_b);
+        I(drv_shunt2_b) <+ ddt(V(drv_shunt2_b)) / (`M_TWO_PI * fsw_b)
+                           - shelf_b * V(drv_gate2_b, drv_shunt2_b);
+        I(drv_lp1_b) <+ V(drv_lp1_b) + ddt(V(drv_lp1_b)) / (`M_TWO_PI * fh_b) - V(drv_gate2_b);
+        I(drv_lp2_b) <+ V(drv_lp2_b) + ddt(V(drv_lp2_b)) / (`M_TWO_PI * fh_b) - V(drv_lp1_b);
+        I(drv_pre_b) <+ V(drv_pre_b) + ddt(V(drv_pre_b)) / (`M_TWO_PI * fx_b) - V(drv_lp2_b);
 
         // DRIVER LIMITING
         // The output pair steers a fixed current into rdrv, so the open-circuit drive is

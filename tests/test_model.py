@@ -37,10 +37,28 @@ def test_knee_fundamental_limits():
 
 
 def test_driver_response_is_a_band_pass():
-    gain = model.driver_response(np.array([1e4, 40e6, 1e11]), 2.0, 3e6, 200e6, 160)
+    gain = model.driver_response(np.array([1e4, 40e6, 1e11]), 2.0, 3e6, 200e6, 2e9, 160)
     assert abs(gain[0]) < 0.01 and abs(gain[2]) < 0.01
     assert abs(gain[1]) == pytest.approx(2.0, rel=0.1)
     assert gain[1].real > 0
+
+
+def test_driver_response_orders():
+    # four coupling high-passes, then the pole pair and the extra pole: 80 dB a decade below fl
+    # and 60 dB a decade above fx, before the output pole
+    low = model.driver_response(np.array([1e3, 1e4]), 1.0, 1e6, 100e6, 1e9, 0)
+    high = model.driver_response(np.array([1e11, 1e12]), 1.0, 1e6, 100e6, 1e9, 0)
+    assert abs(low[1] / low[0]) == pytest.approx(1e4, rel=1e-3)
+    assert abs(high[0] / high[1]) == pytest.approx(1e3, rel=1e-3)
+
+
+def test_switched_gates_leave_their_shelf():
+    # from shelf fl up to shelf fsw each switched gate passes shelf, and above fsw all of it
+    args = dict(gd=1.0, fl=1e3, fh=1e16, fx=1e16, rdrv=0, fsw=1e9, shelf=0.25)
+    assert abs(model.driver_response(1e6, **args)) == pytest.approx(0.25 ** 2, rel=1e-3)
+    assert abs(model.driver_response(1e11, **args)) == pytest.approx(1.0, rel=1e-3)
+    assert abs(model.driver_response(1e6, **{**args, "shelf": 1.0})) == pytest.approx(1.0,
+                                                                                     rel=1e-3)
 
 
 # TIA FIT
@@ -87,24 +105,58 @@ def test_tia_fit_refuses_garbled_data():
 
 # DRIVER FIT
 
-def test_driver_fit_recovers_its_parameters():
-    freq = np.logspace(5, math.log10(3e9), 451)
-    rdrv = 157.0
-    truth = {"gd_a": 2.04, "gd_b": 2.03, "fl": 2.8e6, "fh_a": 114e6, "fh_b": 26e6}
-    responses = {name: (freq, model.driver_response(freq, truth[f"gd_{name}"], truth["fl"],
-                                                    truth[f"fh_{name}"], rdrv))
-                 for name in ("a", "b")}
-    fit, error = model.fit_driver(responses, rdrv)
-    for name, value in truth.items():
-        assert fit[name] == pytest.approx(value, rel=0.01), name
+DRIVE_FREQ = np.logspace(5, math.log10(3e9), 451)
+DRIVE_TRUTH = {  # fitted at tt
+    "a": {"gd": 4.67, "fl": 1.68e6, "fh": 165e6, "fx": 1.61e9},
+    "b": {"gd": 1.96, "fl": 1.51e6, "fsw": 17.4e6, "shelf": 0.294, "fh": 150e6, "fx": 705e6},
+}
+
+
+@pytest.mark.parametrize("name", ["a", "b"])
+def test_driver_fit_recovers_its_parameters(name):
+    truth = DRIVE_TRUTH[name]
+    gain = model.driver_response(DRIVE_FREQ, rdrv=199.0, **truth)
+    fit, error = model.fit_driver(DRIVE_FREQ, gain, 199.0, switched=name == "b")
+    assert set(fit) == set(truth)
+    for key, value in truth.items():
+        assert fit[key] == pytest.approx(value, rel=0.01), key
     assert error < 0.1
 
 
+def test_driver_fit_tells_the_pair_from_the_extra_pole():
+    truth = {"gd": 3.0, "fl": 2e6, "fh": 400e6, "fx": 150e6}
+    gain = model.driver_response(DRIVE_FREQ, rdrv=199.0, **truth)
+    fit, _ = model.fit_driver(DRIVE_FREQ, gain, 199.0)
+    assert fit["fh"] == pytest.approx(400e6, rel=0.01)
+    assert fit["fx"] == pytest.approx(150e6, rel=0.01)
+
+
 def test_driver_fit_keeps_an_inverting_gain():
-    freq = np.logspace(5, math.log10(3e9), 451)
-    responses = {"a": (freq, model.driver_response(freq, -1.5, 3e6, 150e6, 160))}
-    fit, _ = model.fit_driver(responses, 160)
-    assert fit["gd_a"] == pytest.approx(-1.5, rel=0.01)
+    gain = model.driver_response(DRIVE_FREQ, -1.5, 3e6, 150e6, 1e9, 160)
+    fit, _ = model.fit_driver(DRIVE_FREQ, gain, 160)
+    assert fit["gd"] == pytest.approx(-1.5, rel=0.01)
+
+
+def test_driver_band_is_within_20_db_of_the_peak():
+    gain = model.driver_response(DRIVE_FREQ, rdrv=199.0, **DRIVE_TRUTH["a"])
+    freq, inside = model.driver_band(DRIVE_FREQ, gain)
+    peak = np.abs(gain).max()
+    assert np.all(np.abs(inside) >= 0.1 * peak)
+    start, stop = np.searchsorted(DRIVE_FREQ, [freq[0], freq[-1]])
+    assert abs(gain[start - 1]) < 0.1 * peak and abs(gain[stop + 1]) < 0.1 * peak
+
+
+def test_driver_fit_refuses_garbled_data():
+    gain = model.driver_response(DRIVE_FREQ, rdrv=199.0, **DRIVE_TRUTH["b"])
+    with pytest.raises(MeasureError):
+        model.fit_driver(DRIVE_FREQ, np.where(DRIVE_FREQ > 40e6, np.nan, gain), 199.0, True)
+    # a sweep that stops before the gain falls 20 dB
+    with pytest.raises(MeasureError):
+        model.fit_driver(DRIVE_FREQ[:300], gain[:300], 199.0, True)
+    with pytest.raises(MeasureError):
+        model.fit_driver(DRIVE_FREQ, np.ones_like(gain), 199.0)
+    with pytest.raises(MeasureError):
+        model.fit_driver(DRIVE_FREQ, gain[:-1], 199.0, True)
 
 
 # LIMITS
@@ -309,5 +361,5 @@ def test_model_limiting_follows_the_describing_function(model_run):
 
     drive = fundamental_amplitude(time, tran["v(drive2)"], 40e6, *window)
     pole = abs(1 / (1 + 2j * math.pi * 40e6 * 160 * 2e-12))
-    ahead = abs(model.driver_response(40e6, 2, 3e6, 120e6, 160)) / pole
+    ahead = abs(model.driver_response(40e6, 2, 3e6, 120e6, 1e9, 160)) / pole
     assert drive == pytest.approx(pole * model.tanh_fundamental(0.04 * ahead, 0.03), rel=0.01)

@@ -6,6 +6,7 @@ import pytest
 from scipy.optimize import fsolve
 
 from esscat.measure import MeasureError, trapezoidal_frequency
+from esscat.model import driver_response
 from esscat.records import (BOLTZMANN, RANGES, STEP, RecordError, check_fixed_step,
                             extrapolated_final, growth_per_cycle, leeson_dbc, linear_growth,
                             linearised_loop, loaded_q, loop_gain, measure_warped,
@@ -173,11 +174,14 @@ def critical_driver_gain(card, rng, start):
     def external(freq, gain):
         s = 2j * np.pi * freq
         wn, wp = 2 * np.pi * card[f"fn_{name}"], 2 * np.pi * card[f"fp_{name}"]
-        wl, wh = 2 * np.pi * card["fl"], 2 * np.pi * card[f"fh_{name}"]
         second_order = 1 + s / (wn * card[f"qn_{name}"]) + (s / wn) ** 2
         lag = (s + 2 * np.pi * card[f"lag_zero_{name}"]) / (s + 2 * np.pi * card[f"lag_pole_{name}"])
         tia = card[f"z_{name}"] * lag / ((1 + s / wp) * second_order)
-        forward = gain * (s / wl) / (1 + s / wl) / (1 + s / wh) * tia
+        # the driver ahead of its limiter, so without the output pole
+        switched = {"fsw": card["fsw_b"], "shelf": card["shelf_b"]} if name == "b" else {}
+        driver = driver_response(freq, gain, card[f"fl_{name}"], card[f"fh_{name}"],
+                                 card[f"fx_{name}"], 0.0, **switched)
+        forward = driver * tia
         rin, rdrv, cdum = card[f"rin_{name}"], card["rdrv"], card["cdum"]
         matrix = np.array([
             [-s * electrode - 1 / rin, s * electrode],

@@ -57,12 +57,21 @@ def tia_response(card, name, freq):
 
 
 def driver_response(card, name, freq):
-    """gd with the coupling high-pass and pre-amplifier pole, open-circuit drive pin loaded by
-    the model's own dummy electrode through rdrv."""
+    """gd behind the coupling high-passes, the pole pair and the extra pole, open-circuit drive
+    pin loaded by the model's own dummy electrode through rdrv. Range A has four coupling
+    high-passes, range B two and two switched gates."""
     s = 2j * np.pi * np.asarray(freq, dtype=float)
-    wl = 2 * math.pi * card["fl"]
+    wl = 2 * math.pi * card[f"fl_{name}"]
     wh = 2 * math.pi * card[f"fh_{name}"]
-    pre = card[f"gd_{name}"] * (s / wl) / (1 + s / wl) / (1 + s / wh)
+    wx = 2 * math.pi * card[f"fx_{name}"]
+    if name == "a":
+        highpass = (s / (s + wl)) ** 4
+    else:
+        wsw, shelf = 2 * math.pi * card["fsw_b"], card["shelf_b"]
+        # the gate: coupling C into the bias resistor, with the shunt R and C switched in
+        gate = 1 / (1 + wl / s + (1 - shelf) * wsw / (s + shelf * wsw))
+        highpass = (s / (s + wl)) ** 2 * gate ** 2
+    pre = card[f"gd_{name}"] * highpass / ((1 + s / wh) ** 2 * (1 + s / wx))
     return pre / (1 + s * card["rdrv"] * card["cdum"])
 
 
@@ -142,8 +151,8 @@ def test_supply_current(tia, card, name):
 def test_driver_gain(driver, card, name):
     plot = read_plot(driver[f"driver_ac_{name}.raw"])
     gain = plot["v(drive)"] / (plot["v(outp)"] - plot["v(outn)"])
-    middle = math.sqrt(card["fl"] * card[f"fh_{name}"])
-    for freq in (middle, DRIVE_HZ):
+    # around range B's switched zero and pole, and near the pole pair
+    for freq in (3e6, 10e6, DRIVE_HZ, 200e6):
         measured = value_at(plot["frequency"], gain, freq)
         expected = complex(driver_response(card, name, freq))
         assert abs(measured) == pytest.approx(abs(expected), rel=5e-3)

@@ -3,7 +3,7 @@ fitted model: TIA response, noise and limiting, driver limiting
 * n2 has its outputs forced 40 mV apart at 40 MHz and 1 pF on its drive pin, which with its
 * own 1 pF dummy electrode makes the 2 pF of the driver bench.
 .model fit esscat_model z_a=2000 fn_a=500e6 qn_a=0.8 fp_a=2e9 in_a=4e-12 vsw_a=0.2 knee_a=3 rin_a=80
-+ rin_b=80 vocm=0.84 gd_a=2 fl=3e6 fh_a=120e6 vlim=0.03 rdrv=160 vdrive=1.17
++ rin_b=80 vocm=0.84 gd_a=2 fl_a=3e6 fh_a=120e6 fx_a=1e9 vlim=0.03 rdrv=160 vdrive=1.17
 vdd vdd 0 1.2
 vrange range 0 0
 iin 0 sense dc 0 ac 1 sin(0 100u 40meg)
