@@ -754,8 +754,8 @@ The first fits left three differences that needed changes to the model's equatio
 - The TIA clips harder than a tanh. Range A at tt compresses by 0.6%, 2.9% and 26% at 50, 100 and
   200 uA, where the fitted tanh (337 mV) gave 2.2%, 8% and 24%. Fix: each range limits with
   ``x / (1 + |x/vsw|^(2 knee))^(1/(2 knee))``, which is linear below vsw and clips at vsw, and
-  the bench fits vsw and knee of each range to the stepped 40 MHz sweep. The driver keeps its tanh,
-  which follows the driver within 3% rms at every corner.
+  the bench fits vsw and knee of each range to the stepped 40 MHz sweep. The driver kept its tanh,
+  which followed the first-cut driver within 3% rms at every corner.
 
 Within the input currents that the circuit meets in use (about 50 uA in range A with the 1 kohm
 resonator, 12.5 uA in range B with 4 kohm), the TIA compresses by at most 3.4% (range A at
@@ -803,3 +803,53 @@ the same stepped stimulus, lands within 0.1 points of the knee column. At ss_hot
 the fit's upper bound of 20, which is a hard clip for this sweep. Raising the bound to 40 moves
 the fit error by less than 0.01%. Both runs keep model_bandwidth (3.1% at tt, 3.8% at ss_hot)
 and model_bw_b (210 MHz at tt, 136 MHz at ss_hot). The other corners were not run with the knee.
+
+Model driver for the degenerated driver
+---------------------------------------
+
+With the three AC-coupled stages in cells/driver.spice, the model bench at tt gave
+driver_fit_error_pct 2615 and vlim_fit_error_pct 14.4. The model's driver had one first-order
+coupling high-pass for both ranges and one pole a range, and the fit put the high-pass at
+58.9 MHz. The transistors have a coupling high-pass at each of the four gates (1 pF into 73 kohm,
+near 2 MHz), so range A falls at 80 dB a decade below 1 MHz. In range B the switched 8 and
+5.5 kohm with 5 pF in series hold two gates near a third of the signal from a few MHz up to 15 to
+20 MHz, and the gain rises at about 20 dB a decade over that span. Above the band the stage poles
+and the output pole give about 190 degrees of lag at 400 MHz in range A.
+
+Fix: each range has a band-pass of its own ahead of gd, the tanh and rdrv.
+
+- Range A has four coupling high-passes at fl_a.
+- Range B has two coupling high-passes at fl_b and two switched gates, each s F/(s + w_l F) with
+  F = (shelf_b + s/w_sw)/(1 + s/w_sw). This is the coupling capacitor into the bias resistor with
+  the series RC shunt beside it, so a gate passes shelf_b of the signal from shelf_b fl_b up to
+  the shunt's zero at shelf_b fsw_b, and all of it above the shunt's pole at fsw_b.
+- Each range then has a pole pair at fh and an extra real pole at fx.
+
+fit_driver fits each range on the log of the complex gain where it is within 20 dB of its peak
+(1.2 to 394 MHz in range A and 3.2 to 385 MHz in range B at tt). The fit error is the rms of the
+complex error over that band, and driver_fit_error_pct is the larger range. Simpler forms, fitted
+in scratch to the same tt run, did worse. Without fx range A reaches 5.2%, range B with two equal
+high-pass poles 27%, and range B on fl_a instead of its own fl_b 2.0% (8% at the low end of its
+band).
+
+The figures below are from ``make layout model``, then ``signoff sim signoff/esscat.toml model
+--corner tt --samples 0 --out build/driver_tt`` and the same at ss_hot (extracted core).
+
+======  =====  =====  ========  ===========  =======  ========  ========  =============
+corner  range  gd     fl (MHz)  fsw_b (MHz)  shelf_b  fh (MHz)  fx (MHz)  fit error (%)
+======  =====  =====  ========  ===========  =======  ========  ========  =============
+tt      A      4.673  1.676                           165.2     1611      0.45
+tt      B      1.962  1.512     17.38        0.294    149.6     704.9     0.95
+ss_hot  A      3.398  1.542                           162.0     1309      0.37
+ss_hot  B      1.497  1.396     14.40        0.288    140.0     564.5     0.76
+======  =====  =====  ========  ===========  =======  ========  ========  =============
+
+vlim is 13.2 mV at tt and 11.9 mV at ss_hot, with rdrv at 199.3 and 220.4 ohm. The tanh follows
+the stepped sweep within 1.53% and 1.59% rms (vlim_fit_error_pct). The 14.4% before came from the
+wrong gain ahead of the limiter, not from the limiter's form. The output pair's tail is a fraction
+of vdd over rppd, yet its clip is no harder than the tanh. The knee form, fitted in scratch to the
+same sweeps range by range, lands at a knee of 1.2 with 0.6 to 0.9% rms, so the driver keeps the
+tanh. The compiled model with the tt card, its outputs forced and 1 pF on the drive pin beside
+cdum, follows the transistors' driver within 0.45% rms in range A and 0.95% in range B over the
+same bands (scratch deck). model_bandwidth stays at 2.30% (tt) and 2.27% (ss_hot), and model_bw_b
+at 205.8 and 132.8 MHz. The other corners were not run with the new driver terms.

@@ -122,17 +122,22 @@ It holds, for each range:
   into sense (less the dummy electrode's current) to the differential output, with an input
   resistance rin at sense, a white input-referred noise current and a limiter with a knee on
   the output swing, x / (1 + |x/vsw|^(2 knee))^(1/(2 knee)). The lag pair (w_z, w_l) follows the rise of Z below a few MHz;
-- the driver as an input coupling high-pass (fl), a pre-amplifier pole (fh) and a gain gd into a
-  tanh limit of vlim, driven through rdrv, so the electrode load sets its output pole;
+- the driver as a band-pass of its own and a gain gd into a tanh limit of vlim, driven through
+  rdrv, so the electrode load sets its output pole. The band-pass has the four coupling
+  high-passes at fl_a in range A. In range B it has two at fl_b and the two switched gates, each
+  s F/(s + w_l F) with F = (shelf_b + s/w_sw)/(1 + s/w_sw). Each range then has a pole pair (fh)
+  and an extra real pole (fx);
 - the supply current idd and the range pin, which selects range B above vdd/2.
 
 The model bench takes every parameter from short benches on the transistors at the same corner
 (the extracted core with the other blocks as schematics). The TIA's response comes from .ac with
 the TIA fixture, its noise from .noise, its swing and the driver's limit from short transient
-sweeps at 40 MHz, and the driver's response from .ac of the driver with the 2 pF electrode load.
-The bench then runs the model in the same fixture and prints its bandwidth error against the
+sweeps at 40 MHz, and the driver's response from .ac of the driver with the 2 pF electrode load,
+where its gain is within 20 dB of its peak. The driver's response follows the transistors within
+1% rms there and its limit within 1.6% at tt and ss_hot (model bench, extracted core, design
+notes). The bench then runs the model in the same fixture and prints its bandwidth error against the
 transistors, the larger of the two ranges, for the model_bandwidth row. The model has no flicker
-noise. Its limiter follows the transistors' clip within 0.5 points of compression up to 200 uA in
+noise. The TIA's limiter follows the transistors' clip within 0.5 points of compression up to 200 uA in
 range A at tt and ss_hot (model bench, extracted core, design notes). The model records below were
 made before the knee limiter and the cancellation offset, and were not run again.
 
