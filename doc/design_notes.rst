@@ -401,66 +401,161 @@ Range B with the cancellation offset
 
 C_dum now has an offset of a ninth of its own value beside it (xcoffset, 0.112 pF), so the
 cancellation is exact at bcs and over-cancels by 11% at tt and 22% at wcs. With the first-cut
-driver the residual loop keeps 21.2 to 36.9 dB of gain margin in range A and 26.6 to 36.7 dB in
+driver the residual loop kept 21.2 to 36.9 dB of gain margin in range A and 26.6 to 36.7 dB in
 range B at the five corners (stability_a and stability_b, core schematic), where the fast corners
 had 10.1 and 11.3 dB before. No locked corner under-cancels any more, so the residual no longer
-bounds the driver gain at ff_cold. The bound moved to the other end, as the three attempts below
-show.
+bounds the driver gain at ff_cold.
+
+The offset alone broke range A, though. With the first-cut driver the extracted oscillator at
+ss_hot reached a zero-phase loop gain of only 1.41, and its kick run was still growing after 400
+cycles, so the locked startup row failed there. The over-cancelled residual costs loop gain
+wherever the loop lags, and the first cut had no gain to spare at ss_hot. The driver therefore had
+to change with the offset.
 
 The study (doc/driver_study.py, output beside it) puts the ratio-set band-pass of the plan on the
 measured TIA responses with the offset. It gives range B 1.18 at ss_hot and 1.38 at ss_cold,
 because the TIA lags 19 to 27 degrees there and the over-cancelled residual costs gain while the
-loop lags. With the gain spread of the degenerated driver below, ss_hot falls to 0.73. The swing
-budget at a supply-set 15 mV (16.5 mV at 1.32 V) leaves 16.6 mV in range A at ss_hot and
--11.2 mV at ff_hot in both ranges, so the swing rows need more room at ff_hot than the drive
-level alone can give.
+loop lags. The swing budget at a supply-set 15 mV (16.5 mV at 1.32 V) leaves 16.6 mV in range A
+at ss_hot and -11.2 mV at ff_hot, so the swing rows also needed more room at ff_hot.
 
 Each attempt below is a new cells/driver.spice run on the schematic (``signoff sim --schematic``,
-oscillator and oscillator_b probe figures), with the driver alone in a scratch corner bench for
-its gain and phase (build/scratch, not committed). All three share:
+oscillator and oscillator_b probe figures), with the driver alone in a scratch corner bench for its
+gain and phase (build/scratch, not committed). All of them share:
 
 - an output pair whose tail is a fraction of VDD over an rppd resistor: a PMOS-input OTA holds the
   degeneration of a master NMOS at 0.1 VDD from an rppd divider, and the tail shares its gate
-  with matched density, so the limited drive follows the supply;
-- two degenerated NMOS stages with PMOS loads whose gates sit at the centre tap of an rppd
-  resistor between the outputs, so the load carries no DC drop, with AC coupling into each stage
-  and into the output pair;
+  at matched density, so the limited drive follows the supply;
+- degenerated NMOS stages with PMOS loads whose gates sit at the centre tap of an rppd resistor
+  between the outputs, so the load carries no DC drop, with AC coupling into each stage and into
+  the output pair;
 - stage gate levels from a diode of the input device's density above an rppd at 0.25 to 0.3 VDD.
 
-#. Attempt 1. Range B adds a switched MIM across the degeneration of each stage (3.6 pF, a zero
-   near 37 MHz). The drive is 12.4 mV at tt and 11.3 to 15.4 mV over the corners where both
-   ranges settle, close to a window of plus or minus 15% about the tt values. Range B oscillates at tt (zero-phase gain
-   3.09, 124 cycles), ff_cold (7.32) and ff_hot (3.44), but lags 56 degrees at ss_cold (1.38,
-   380 cycles) and does not settle at ss_hot. The whole circuit lost its operating point at
+#. Attempt 1. Two stages, and in range B a switched MIM across the degeneration of each stage
+   (3.6 pF). The drive is 12.4 mV at tt and 11.3 to 15.4 mV over the corners that settle. Range B
+   oscillates at tt (3.09, 124 cycles) and at the ff corners, but lags 56 degrees at ss_cold
+   (1.38, 380 cycles) and does not settle at ss_hot. The whole circuit lost its operating point at
    ss_cold, because the switched MIM's inner nodes floated in range A. Fix: 1 Mohm of rhigh from
    each inner node to vss.
-#. Attempt 2. 8 pF across the degeneration, and a switched high-pass at the second stage's gate
-   (6.5 kohm and 5 pF to a switch) for lead in range B. Range A: 2.81 (ss_cold) to 5.43 (ff_cold)
-   at the zero-phase point, 86 to 135 cycles, but 1.47 at ss_hot, where the kick run was still
-   growing at 400 cycles. Range B: 3.32 at tt (119 cycles), 1.74 at ss_cold (235 cycles,
-   -45 degrees), 1.22 at ss_hot (-29 degrees, no start-up), 5.62 and 2.65 at the ff corners.
-#. Attempt 3. Loads of 24 kohm, a second switched high-pass at the first stage, a wider output
-   pair and 100 fF range B low-pass caps on each stage. Range A now starts at ss_hot (1.75,
-   232 cycles, 11.2 mV), but range B reaches only 0.94 at ss_hot (-41 degrees). At ss_cold, where
-   the driver gain is highest and C_dum over-cancels by 22%, the residual loop crosses zero phase
-   above 80 MHz with gain left: stability_b gives pm_loop_deg of 26.3 degrees (16.8 without the
-   low-pass caps) and gm_feedthrough_db of 5.0 dB, so the locked pm_loop_b fails there. This is
-   review case T3.
+#. Attempt 2. 8 pF across the degeneration and a switched high-pass at the second stage's gate.
+   Range A: 2.81 (ss_cold) to 5.43 (ff_cold), but 1.47 at ss_hot, where the kick run was still
+   growing at 400 cycles. Range B: 1.74 at ss_cold (-45 degrees) and 1.22 at ss_hot.
+#. Attempt 3. Loads of 24 kohm, a second switched high-pass and 100 fF range B low-pass caps.
+   Range A starts at ss_hot (1.75, 232 cycles), but range B reaches only 0.94 at ss_hot, and at
+   ss_cold stability_b gives pm_loop_deg of 26.3 degrees and gm_feedthrough_db of 5.0 dB (review
+   case T3), so the locked pm_loop_b fails.
 
-The driver gain at 40 MHz of attempt 3 runs from 2.17 (ss_hot) to 7.02 (ff_cold) in range A and
-1.30 to 4.09 in range B (driver bench), a spread of 3.2 with 2.2 of it from temperature alone.
-Each stage's gain is (R_L/2)/(R_S/2 + 1/g_m), and 1/g_m is as large as R_S/2 here, because a
-degenerated stage with resistor loads drops G (I R_S/2 + I/g_m) and only about 0.3 V is free at
-1.08 V. The PMOS-loaded stages avoid the drop but not the 1/g_m term, and the output pair's own
-gain, (g_m/I) (I R)/4 with I R set by the amplitude, falls as 1/T. So ss_hot, which needs the most
-gain, gets the least, and ss_cold, where the over-cancelled residual needs the least gain above
-80 MHz, gets the most.
+The driver gain of attempt 3 at 40 MHz ran from 2.17 (ss_hot) to 7.02 (ff_cold) in range A, a
+spread of 3.2 with 2.5 of it between ss_cold and ss_hot alone. The stage inputs (L = 0.3 um) ran in
+moderate inversion, where g_m/I_D falls when hot, and they lost output resistance when hot. The
+output pair's own gain, (g_m/I) (I R)/4 with I R set by the amplitude, falls about as 1/T. So
+ss_hot, which needs the most gain for start-up, got the least, and ss_cold, where the over-cancelled
+residual needs the least gain above 80 MHz, got the most.
 
-None of the three landed, because each misses a locked row that the first cut meets (range A
-start-up at ss_hot in attempts 1 and 2, pm_loop_b at ss_cold in attempt 3). cells/driver.spice
-keeps the first cut, and the offset stays. The next step is a driver whose gain really is a ratio
-over temperature, for example a stage in closed loop around a two-stage amplifier, or stage
-currents with a temperature slope that cancels the output pair's 1/T.
+4. Attempt 4, the driver in cells/driver.spice. Three stages whose input devices have the bias
+   cell's own density (2.5 um fingers at 10 uA/um, L = 0.13 um) on tails mirrored from ibias_drv,
+   so their g_m follows 1/R_B and does not fall when hot. Their degeneration is rhigh, whose
+   -2300 ppm/K makes up for the output resistance the 0.13 um devices lose when hot. The stage gain
+   at 40 MHz then moves by under 3% between ss_cold and ss_hot, against 23% in attempt 3, and the
+   whole driver's cold-to-hot ratio is 1.21 in range A and 1.20 in range B (attempt 3: 2.50 and
+   2.36). Range B switches in a high-pass at every stage gate and 1.5 kohm of rhigh across every
+   degeneration. The figures on the extracted core are in the table below.
+
+.. list-table:: Attempt 4, extracted core (check run with ``signoff sim --samples 0``)
+   :header-rows: 1
+
+   * - corner
+     - A gain, phase
+     - A cycles
+     - A drive mV
+     - B gain, phase
+     - B cycles
+     - B drive mV
+     - pm_loop_b, gm_feedthrough_b
+   * - tt
+     - 4.03, -9.5
+     - 97.5
+     - 14.76
+     - 2.79, +3.3
+     - 136.5
+     - 14.81
+     - 62.6, 13.4 dB
+   * - ss_cold
+     - 2.45, -23.6
+     - 141.7
+     - 12.86
+     - 1.75, -25.0
+     - 242.5
+     - 12.80
+     - 48.0, 9.9 dB
+   * - ss_hot
+     - 2.30, -15.5
+     - 150.3
+     - 12.79
+     - 1.46, -17.9
+     - 371.6
+     - 11.64
+     - 109.8, 12.9 dB
+   * - ff_cold
+     - 7.57, +3.7
+     - 77.7
+     - 16.47
+     - 3.21, +37.5
+     - 120.8
+     - 16.58
+     - 94.1, 25.4 dB
+   * - ff_hot
+     - 6.02, +14.6
+     - 81.6
+     - 16.38
+     - 2.20, +42.9
+     - 177.0
+     - 15.71
+     - 107.4, 28.7 dB
+
+Range B now sustains its 4 kohm resonator at every corner, and range A starts within 151 cycles.
+Every driver device keeps 43.9 mV or more of V_DS - V_DSsat at the five corners and 51.3 mV at ff,
+125 C, 1.08 V (headroom bench). Supply power is 5.09 mW at tt.
+
+Two range B rows stay open. The zero-phase loop gain at ss_hot is 1.46 against 1.6, and the drive
+there is 11.64 mV, 21% below tt, because the output pair limits softly at that loop gain. The range
+B gain was raised in steps with the shaping otherwise fixed (schematic, oscillator_b at ss_hot and
+stability_b at ss_cold):
+
+==========================  =================  ======================
+range B degeneration shunt  ss_hot loop gain    ss_cold pm_loop_b
+==========================  =================  ======================
+2.5 kohm                    1.33               59.9 degrees
+1.5 kohm (built)            1.55               48.0 degrees
+1.25 kohm                   1.63               43.6 degrees
+1.0 kohm                    1.72               38.2 degrees
+==========================  =================  ======================
+
+The capacitive loop at ss_cold carries the over-cancelled residual through the driver, and its
+phase margin falls by about 5 degrees for each 0.1 of loop gain gained at ss_hot. The driver's gain
+above 200 MHz is already the same at ss_cold and ss_hot, so the difference is the core, which is
+faster when cold. A loop gain of 1.6 at ss_hot and 45 degrees at ss_cold cannot both be had with
+this core and offset. The levers left are outside the driver: more T0 in range B (review case W4),
+which also lowers the TIA's lag at the slow corners, or a dummy electrode that does not move with
+the MIM corner.
+
+The fast corners now lead by 37 to 43 degrees in range B, which pulls the oscillation 3,900 to
+4,500 ppm above series resonance at Q 100 (oscillator_b, extracted). Only tt has a frequency row
+(1,725 ppm).
+
+Follower stack over a cycle
+---------------------------
+
+With the new driver the drive is 16.4 mV at ff_hot, and the swing benches showed the follower
+leaving saturation over a settled cycle there (swing_a -17.0 mV, swing_b -20.9 mV, both at the
+follower), while at ss_hot the sink cascode set the margin (18.4 mV) with the follower at 146 mV.
+X had to come down at ff_hot without coming down at ss_hot. The follower gate divider's upper
+resistor is now rppd instead of rhigh, so the ratio falls with bcs rhigh and with temperature: 0.82
+at tt, 0.80 at ss_hot, 0.74 at ff_hot. The swing margins are now 5.5 mV (A) and 19.4 mV (B) at
+ff_hot and 24.5 mV (A) at ss_hot, and the DC headroom is unchanged at 43.9 mV (ss_hot). The plan's
+follower replica referred to vocm was not built, because it needs a new port on the drawn core and
+an amplifier whose inputs sit near 0.5 V, where neither an NMOS nor a PMOS pair has room at
+1.08 V. The divider follows the resistor corner rather than the transistor corner, so the crossings
+with mixed corners are what test it (see the design review).
 
 Bench pitfalls
 --------------

@@ -346,24 +346,24 @@ Its cases and what the present circuit gives:
        gain 0.55, 0.20 and 0.12).
      - serious
      - Cancellation offset, range B band-pass placed for the slow corners, ratio-set driver gain.
-     - The offset is built and drawn. Three driver attempts on it are in the design notes (range B
-       with the cancellation offset). The best reaches 3.32 at tt and 1.74 at ss_cold but 1.22 at
-       ss_hot, and the version that starts range A at ss_hot breaks pm_loop_b at ss_cold (26.3
-       degrees). startup_b, oscillation_b, oscillation_b_tt, startup_b_mismatch, loop_gain_a and
-       loop_gain_b stay listed.
+     - The offset is built and drawn, and the fourth driver attempt is built (design notes, range
+       B with the cancellation offset). Range B starts at every corner on the extracted core (121
+       to 372 cycles), and startup_b, oscillation_b, oscillation_b_tt and loop_gain_a are met.
+       loop_gain_b stays listed at 1.46 (ss_hot) with its analysis.
    * - W2
      - The drive spreads from 19.0 to 49.9 mV, so the TIA, not the driver, limits at ff_hot.
      - serious
      - Supply-fraction limiter tail, drive near 15 mV at tt within 15%.
-     - Built in all three attempts: 11.3 to 15.4 mV over the corners where both ranges settle.
-       Not landed with them, so drive_window_a, drive_window_b, swing_a and swing_b are rows and
-       stay listed.
+     - Built: 12.79 to 16.47 mV in range A and 11.64 to 16.58 mV in range B over the corners
+       (oscillator benches, extracted). drive_window_a, swing_a and swing_b are met.
+       drive_window_b stays listed at 11.64 mV (ss_hot).
    * - W3
      - Driver headroom 1.6 mV at ff, 125 C, 1.08 V and -14.8 mV in mismatch.
      - serious
      - New driver with 40 mV everywhere.
-     - The attempts keep 32 mV or more at the five corners and at ff, 125 C, 1.08 V (driver
-       bench). Still listed on the first cut.
+     - Every driver device keeps 43.9 mV or more at the five corners and 51.3 mV at ff, 125 C,
+       1.08 V, and 22.9 mV (ss_hot) and 28.6 mV (ff_hot) in the worst of 12 mismatch samples
+       (headroom bench). headroom_margin, headroom_low_supply and headroom_mismatch are met.
    * - W4
      - z_a 64.12 and z_b 75.58 dBohm at ss, bcs, 1.08 V, 125 C.
      - moderate
@@ -383,8 +383,8 @@ Its cases and what the present circuit gives:
      - The sense pin swings 0.58 of the drive at 40 MHz in range A.
      - moderate
      - More T0, and the frequency pull over corners in the datasheet.
-     - The oscillator bench prints sense_to_drive (0.55 to 0.61 on the attempts, schematic).
-       T0 was not raised and the model records were not rerun at every corner.
+     - The oscillator bench prints sense_to_drive (0.56 at tt, extracted). T0 was not raised,
+       and the model records were not run again at every corner.
 
 Review of the third revision
 ----------------------------
@@ -402,8 +402,10 @@ Review of the third revision
      - A 25 mV drive overruns the swing room at ss_hot and ff_hot.
      - serious
      - Drive near 15 mV at tt within 15%, follower replica, swing budget per corner.
-     - The study's swing budget at 15 mV leaves 16.6 mV in range A at ss_hot and -11.2 mV at
-       ff_hot, so the drive level alone does not close ff_hot. The follower replica is not built.
+     - The study's swing budget at 15 mV leaves -11.2 mV at ff_hot, and the first swing runs on
+       the new driver gave -17.0 mV (A) and -20.9 mV (B) there. The follower gate divider's upper
+       resistor became rppd (design notes), not a follower replica, and swing_a and swing_b are
+       now met (5.5 mV and 19.4 mV at ff_hot).
    * - T2
      - Headroom reads fail once the other blocks are drawn.
      - serious
@@ -414,13 +416,14 @@ Review of the third revision
      - caveat
      - The driver keeps falling above 100 MHz; stability at the crossings.
      - Confirmed by attempt 3 at ss_cold: gm_feedthrough_db 5.0 dB and pm_loop_b 26.3 degrees.
-       With the first-cut driver the residual keeps 21.2 dB (A) and 26.6 dB (B) or more at the
-       five corners. ``make crossings`` runs the stability benches at ff with wcs passives.
+       The built driver keeps 9.9 dB and 48.0 degrees there, and the same case bounds its range
+       B gain (design notes). ``make crossings`` runs the stability benches at ff with wcs
+       passives.
    * - T4
      - With a ratio-set gain the ff corners may be the weakest.
      - caveat
      - The 1.6 rule at every corner.
-     - Not seen: on the degenerated attempts ss_hot is the weakest and ff_cold the strongest.
+     - Not seen: ss_hot is the weakest corner in both ranges and ff_cold the strongest.
    * - T5
      - With exact cancellation at bcs, an electrode above 1 pF under-cancels at ff.
      - caveat
