@@ -51,7 +51,8 @@ model:
 # ranges. The model bench first fits the model to the transistors at RECORDS_CORNER and leaves its
 # .model card in its run folder. MODEL_PARAMS=FILE runs the records on another card instead.
 RECORDS_CORNER ?= tt
-RECORDS_BENCH := build/model-records-bench
+RECORDS_OUT ?= build/model-records
+RECORDS_BENCH := $(RECORDS_OUT)-bench
 MODEL_PARAMS ?=
 
 model-records: setup layout model
@@ -59,7 +60,7 @@ model-records: setup layout model
 	  $(SIGNOFF) sim $(CONFIG) model --corner $(RECORDS_CORNER) --samples 0 --out $(RECORDS_BENCH) || exit 1; \
 	fi
 	$(PYTHON) -m esscat.records --params $(or $(MODEL_PARAMS),$(RECORDS_BENCH)/spec/model/$(RECORDS_CORNER)/esscat_model.inc) \
-	  --osdi build/osdi/esscat.osdi --out build/model-records
+	  --osdi build/osdi/esscat.osdi --out $(RECORDS_OUT)
 
 # DESIGN RUNS
 oscillator: setup model
@@ -68,11 +69,11 @@ oscillator: setup model
 # Residual feedthrough with the electrode stepped from 20% below to 20% above its 1 pF, at tt and at
 # ff_cold, where C_dum and its offset cancel it exactly at nominal, then headroom and the follower
 # figures at every corner.
-ELECTRODE_STEPS := 0.8e-12,0.9e-12,1.1e-12,1.2e-12
+ELECTRODE_STEPS := 0.8e-12,0.9e-12,0.95e-12,1.05e-12,1.1e-12,1.2e-12
 
 review: setup layout model
 	for corner in tt ff_cold; do for bench in stability_a stability_b; do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 -j 4 --at electrode=$(ELECTRODE_STEPS) \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 -j 6 --at electrode=$(ELECTRODE_STEPS) \
 	    --out build/review/$$bench-$$corner | grep -E "^$$bench"; \
 	done; done
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \

@@ -1,11 +1,12 @@
 """Writes the results table of doc/datasheet.md from the values that the runs left in build/.
 
-Usage: python3 doc/datasheet.py [EXTRACTED_RUN] [SCHEMATIC_RUN] [MODEL_RECORDS]
+Usage: python3 doc/datasheet.py [--keep-records] [EXTRACTED_RUN] [SCHEMATIC_RUN] [MODEL_RECORDS]
 
 EXTRACTED_RUN is the folder of `signoff run signoff/esscat.toml` (build/signoff/esscat),
 SCHEMATIC_RUN that of `make schematic-view` (build/views/schematic) and MODEL_RECORDS that of
 `make model-records` (build/model-records). Each part goes between its marker lines in
-doc/datasheet.md, and a missing run or value stops the script.
+doc/datasheet.md, and a missing run or value stops the script. --keep-records leaves the model
+records as they stand and says so.
 """
 
 import csv
@@ -20,6 +21,9 @@ sys.path.insert(0, ".")
 from esscat.measure import worst  # noqa: E402
 
 DATASHEET = Path("doc/datasheet.md")
+README = Path("README.md")
+README_BEGIN = "<!-- results summary: written by doc/datasheet.py, do not edit by hand -->"
+README_END = "<!-- end of results summary -->"
 BEGIN = "<!-- results table: written by doc/datasheet.py, do not edit by hand -->"
 END = "<!-- end of results table -->"
 RECORDS_BEGIN = "<!-- model records: copied by doc/datasheet.py from the summary of make model-records -->"
@@ -170,6 +174,29 @@ def table(extracted, schematic):
     return "\n".join(lines)
 
 
+def summary(extracted):
+    """Short table for the README: each gating row's worst corner in the extracted run."""
+    values = read_values(extracted / "spec" / "values.csv")
+    status = read_status(extracted / "report.json")
+    lines = ["| row | limit | worst corner | status | view |", "|---|---|---|---|---|"]
+    for row in rows():
+        if row.get("stretch"):
+            continue
+        name = row["name"]
+        bench = row["figure"].split(".")[0]
+        found = values.get(name)
+        if found:
+            where, value = worst_of(found, row)
+            worst_cell = f"{value:.4g} ({where.replace('_sample_', ' sample ')})"
+        else:
+            worst_cell = "no value"
+        view = ("model" if bench == "model" else
+                "schematic core" if bench in SCHEMATIC_CORE else "extracted core")
+        lines.append(f"| {name} | {limit_text(row)} | {worst_cell} "
+                     f"| {status_text(row, status.get(name))} | {view} |")
+    return "\n".join(lines)
+
+
 def records(folder):
     summary = folder / "summary.txt"
     if not summary.is_file():
@@ -179,20 +206,27 @@ def records(folder):
 
 def replace(text, begin, end, body):
     if text.count(begin) != 1 or text.count(end) != 1:
-        raise DatasheetError(f"{DATASHEET} must hold each marker line once")
+        raise DatasheetError(f"marker lines {begin} and {end} must each appear once")
     head, rest = text.split(begin)
     _, tail = rest.split(end)
     return f"{head}{begin}\n{body}\n{end}{tail}"
 
 
 def main(argv):
+    keep_records = "--keep-records" in argv
+    argv = [arg for arg in argv if arg != "--keep-records"]
     extracted = Path(argv[1] if len(argv) > 1 else "build/signoff/esscat")
     schematic = Path(argv[2] if len(argv) > 2 else "build/views/schematic")
     model_records = Path(argv[3] if len(argv) > 3 else "build/model-records")
     try:
         text = replace(DATASHEET.read_text(), BEGIN, END, table(extracted, schematic))
-        text = replace(text, RECORDS_BEGIN, RECORDS_END, records(model_records))
+        if keep_records:
+            print("datasheet: model records left as they stand, not written from a run")
+        else:
+            text = replace(text, RECORDS_BEGIN, RECORDS_END, records(model_records))
+        readme = replace(README.read_text(), README_BEGIN, README_END, summary(extracted))
         DATASHEET.write_text(text)
+        README.write_text(readme)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -433,23 +433,120 @@ Review of the third revision
 Residual loop with the offset, electrode stepped
 ------------------------------------------------
 
-``make review`` steps the bench electrode from 0.8 to 1.2 pF at tt and ff_cold, with C_dum and
-its offset in place and the first-cut driver. gm_feedthrough_db, stability_a and stability_b on
-the core schematic:
+``make review`` steps the bench electrode from 0.8 to 1.2 pF at tt and ff_cold, with C_dum and its
+offset in place and the built driver. gm_feedthrough_db and pm_loop_deg, stability_a and
+stability_b on the core schematic (range A was not run at 0.95 and 1.05 pF when the table was made):
 
-=========  =========  =======  =======  =======  =======
-corner     range      0.8 pF   0.9 pF   1.1 pF   1.2 pF
-=========  =========  =======  =======  =======  =======
-tt         A          14.2     18.6     43.0     15.9
-tt         B          29.5     33.0     35.6     15.1
-ff_cold    A          14.9     24.7     11.7     6.2
-ff_cold    B          29.0     32.7     10.0     4.2
-=========  =========  =======  =======  =======  =======
+=========  =====  ============  ============  ============  ============  ============  ============
+corner     range  0.8 pF        0.9 pF        0.95 pF       1.05 pF       1.1 pF        1.2 pF
+=========  =====  ============  ============  ============  ============  ============  ============
+tt         A      7.5 dB, 47    11.1 dB, 63                               39.8 dB, 93   11.8 dB, 103
+tt         B      2.9 dB, 89    6.8 dB, 35    9.6 dB, 47    20.3 dB, 83   27.3 dB, 102  4.7 dB, 68
+ff_cold    A      8.4 dB, 54    14.7 dB, 74                               7.0 dB, 92    1.1 dB, 69
+ff_cold    B      0.8 dB, 4     7.5 dB, 33    14.5 dB, 57   4.0 dB, 60    unstable      unstable
+=========  =====  ============  ============  ============  ============  ============  ============
 
-At nominal (1 pF) the residual keeps 27.6 dB (A) and 36.0 dB (B) at tt, and 33.4 and 26.6 dB at
-ff_cold. pm_loop stays at 50.4 degrees or more and pm_cm at 56.6 degrees or more in every step.
-The electrode range over which the residual keeps 6 dB at these two corners is therefore 0.8 to
-1.1 pF. The other corners were not stepped.
+Range A keeps 6 dB and 45 degrees from 0.8 to 1.1 pF at both corners. Range B keeps them only from
+0.95 to 1.0 pF: above 1 pF the fast corners under-cancel, and below it the over-cancelled residual
+crosses zero phase above 100 MHz with the range B gain that the slow corners need for start-up.
+With the first-cut driver range B kept 6 dB from 0.8 to 1.1 pF, but did not oscillate at tt or the
+slow corners. The other corners were not stepped. This is listed (electrode_tolerance_b).
+
+Review of the driver as built
+-----------------------------
+
+The offset, the degenerated driver and the rppd-over-rhigh follower divider were given to a reviewer
+who had no part in them, with the specification and the plan, and who worked them through by hand
+and in scratch decks of the kit's models. The driver then gained its range B shunts (design notes,
+attempt 4). Each case has what the present circuit gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - id
+     - failing case
+     - severity
+     - fix proposed
+     - what was run and what it gave
+   * - D1
+     - Range B does not start at ss_cold or ss_hot (zero-phase loop gain 0.87 and 0.80), and a
+       gain raise that is flat over frequency and corner lowers every residual margin by the same
+       amount, so 12.1 dB of margin allows only 6.1 dB of gain.
+     - serious
+     - Remove the spread between ss and the corner that sets the residual margin, then raise the
+       gain.
+     - Range B gain raised by switched shunts across the stage degeneration. It now starts at
+       every corner (242 and 372 cycles at ss_cold and ss_hot, extracted), but the table in the
+       design notes shows the bound: 1.63 at ss_hot costs pm_loop_b 43.6 degrees at ss_cold.
+       loop_gain_b stays listed at 1.46.
+   * - D2
+     - The range B driver leads only +1.3 degrees (ss_cold) and +7.4 degrees (ss_hot), so TIA and
+       driver lag 13 to 27 degrees there, beyond the 10-degree rule.
+     - serious
+     - Raise the range B RC corners for +13 to +18 degrees of lead at both ss corners.
+     - A high-pass at every stage gate: the driver leads +18 degrees (ss_cold) and +26 degrees
+       (ss_hot) at 40 MHz (driver bench, schematic). The loop still lags 25.0 and 17.9 degrees
+       there (oscillator_b, extracted), because the over-cancelled residual turns the motional loop
+       as well. The fast corners now lead 37 to 43 degrees.
+   * - D3
+     - The in-band gain is not set by rppd ratios: rhigh degeneration, 1/g_m about 45% of the
+       stage denominator, and an output pair whose g_m/I falls as 1/T. The driver gain spans 6.8 dB
+       in range A.
+     - moderate
+     - rppd degeneration with R_S/2 of at least 3/g_m, fewer stages.
+     - Not changed. A 1.08 V stage cannot drop the gain times (I R_S/2 + I/g_m) that a ratio needs,
+       and the stage g_m is made to follow 1/R_B instead. The temperature spread that the plan's
+       rule was written against is gone (cold to hot 1.21 and 1.20, attempt 3: 2.50). The process
+       spread stays: range A 2.30 (ss_hot) to 7.57 (ff_cold), where the exact cancellation at bcs
+       leaves 25 dB or more of residual margin. Recorded as a departure from the plan.
+   * - D4
+     - Range B at tt has a loop gain of only 1.71, so ff comes out 21 to 23% above tt and breaks
+       the plus or minus 15% window.
+     - serious
+     - A loop gain of at least 2.67 at tt.
+     - Range B at tt is now 2.79, and ff_cold and ff_hot give +12% and +6% (16.58 and 15.71 mV
+       against 14.81 mV, extracted). ss_hot gives -21% and stays listed (drive_window_b).
+   * - D5
+     - The follower divider follows the resistor corner, so at ss transistors with bcs passives,
+       1.08 V, 125 C X falls by 34 mV and the sinks lose their margin.
+     - moderate
+     - A follower replica referred to vocm, or both divider legs of one resistor type with a
+       replica.
+     - Confirmed by ``make crossings``: the follower sink cascode keeps 17.1 mV there, and the
+       follower 34.8 mV at ff with wcs passives, 1.32 V, 125 C. Listed (crossing_headroom).
+   * - D6
+     - The new 620 kohm rppd changes the drawn core.
+     - caveat
+     - Redraw and extract again.
+     - Done: tia_core SIGNOFF PASS (DRC, LVS, core_z_a, layout fault), area 107,996 um2, and every
+       extracted row run again (check run at the five corners).
+
+The reviewer found sound: the offset (C_dum and offset 1.0013 to 1.0019 pF at bcs and 1.222 pF at
+wcs over temperature, so no corner or crossing under-cancels), the divider ratios, the driver's DC
+headroom, the output-tail current and power. It did not check the TIA core, the common-mode loop,
+the residual margin at the ff and wcs crossing, mismatch, extraction or bias start-up.
+
+Crossings with the new driver
+-----------------------------
+
+``make crossings`` ran ac_a, ac_b, noise_a, stability_a, stability_b, headroom and bias_startup at
+the ten crossings (core extracted for ac and noise, schematic for stability and headroom), and
+oscillator_b at ss transistors with bcs passives, 1.08 V, 125 C. Every figure was met except:
+
+- stability_b with wcs passives at 1.32 V: pm_loop_b 10.9 degrees and gm_feedthrough_b 2.6 dB at
+  ss, -40 C; 11.4 degrees and 2.6 dB at ff transistors, -40 C; 29.5 degrees and 5.5 dB at ff
+  transistors, 125 C; and 42.4 degrees at ff transistors, -40 C, 1.08 V. The range B driver's gain
+  rises by about 55% from 1.08 V to 1.32 V at the slow cold corner (driver bench), on top of the
+  22% over-cancellation. Range A keeps 56.9 degrees and 9.8 dB or more at every crossing;
+- headroom: the follower sink cascode at 17.1 mV and the driver's level mirror at 22.5 mV at ss
+  transistors with bcs passives, 1.08 V, 125 C (D5), 30.2 mV at the same at -40 C, and the follower
+  at 34.8 mV at ff transistors with wcs passives, 1.32 V, 125 C;
+- oscillator_b at ss transistors with bcs passives, 1.08 V, 125 C: zero-phase loop gain 1.04,
+  leading 41 degrees, and the settle run does not settle in 300 cycles;
+- z_b 75.54 and 75.91 dBohm at ss transistors with bcs passives, 1.08 V, 125 C and -40 C (W4).
+
+All of them are listed in signoff/pending. Noise was at most 4.71 pA/rtHz.
 
 Residual loop with C_dum 20% high and low
 -----------------------------------------
@@ -470,8 +567,8 @@ ff_cold   20% low         4.8 dB             2.9 dB
 Every loop stays stable and pm_loop and pm_cm keep 45 degrees or more, but at ff_cold with C_dum
 20% low the residual loop has only 4.8 dB (A) and 2.9 dB (B) of margin, short of the plan's 6 dB.
 
-Crossings
----------
+Crossings with the first-cut driver
+-----------------------------------
 
 ``make crossings`` ran ac_a, ac_b, noise_a, stability_a, stability_b, headroom and bias_startup
 at the ten crossings of benches/crossings.toml (core extracted for ac and noise, schematic for

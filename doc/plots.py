@@ -43,10 +43,10 @@ def transimpedance(run, out):
     plt.close(figure)
 
 
-def startup(run, out):
+def startup(run, out, bench, name, title):
     figure, axes = plt.subplots(figsize=SIZE, dpi=100)
     for corner in CORNERS:
-        plot = read_plot(run / "spec" / "oscillator" / corner / "osc_kick.raw")
+        plot = read_plot(run / "spec" / bench / corner / "osc_kick.raw")
         t_kick = kick_time(plot["time"], plot["kick_pulse"])
         times, amplitudes = measure.envelope(plot["time"], plot["i(vkick)"], RESONANCE_HZ, t_kick)
         axes.plot((times - t_kick) * RESONANCE_HZ, 1e6 * amplitudes, label=corner, linewidth=1,
@@ -54,11 +54,31 @@ def startup(run, out):
     axes.axvline(400, color="black", linewidth=0.6, linestyle=":")
     axes.set_xlabel("cycles after the 1% kick")
     axes.set_ylabel("motional current (uA, peak)")
-    axes.set_title("Range A start-up, Q 100, 1 kohm resonator, extracted core", fontsize=10)
+    axes.set_title(title, fontsize=10)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8, loc="lower right")
     figure.tight_layout()
-    figure.savefig(out / "startup_a.png")
+    figure.savefig(out / name)
+    plt.close(figure)
+
+
+def drive(run, out):
+    figure, axes = plt.subplots(1, 2, figsize=SIZE, dpi=100, sharey=True)
+    for side, (bench, title) in zip(axes, (("oscillator", "range A"), ("oscillator_b", "range B"))):
+        for corner in CORNERS:
+            plot = read_plot(run / "spec" / bench / corner / "osc_settle.raw")
+            time = plot["time"]
+            last = time >= time[-1] - 3 / RESONANCE_HZ
+            wave = plot["v(drive)"][last]
+            side.plot((time[last] - time[last][0]) * 1e9, 1e3 * (wave - wave.mean()), linewidth=1,
+                      label=corner, color=f"C{CORNERS.index(corner)}")
+        side.set_xlabel("time (ns)")
+        side.set_title(f"{title}, settled", fontsize=10)
+        side.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("drive pin, AC part (mV)")
+    axes[1].legend(fontsize=7, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(out / "drive.png")
     plt.close(figure)
 
 
@@ -66,7 +86,11 @@ def main(argv):
     run = Path(argv[1] if len(argv) > 1 else "build/signoff/esscat")
     out = Path("doc")
     transimpedance(run, out)
-    startup(run, out)
+    startup(run, out, "oscillator", "startup_a.png",
+            "Range A start-up, Q 100, 1 kohm resonator, extracted core")
+    startup(run, out, "oscillator_b", "startup_b.png",
+            "Range B start-up, Q 100, 4 kohm resonator, extracted core")
+    drive(run, out)
     return 0
 
 

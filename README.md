@@ -11,8 +11,8 @@ range B from 1.08 to 1.32 V and -40 to 125 C.
 The circuit is built in transistors (sg13_lv devices, rppd, rhigh and cap_cmim), and its core
 (core_amp, follower and load with their MIM array) is drawn by `layout/tia_core.py`, passes the
 kit's DRC and LVS, and every row but those noted below runs on its capacitance-only extraction.
-Range A oscillates with its 1 kohm resonator at every corner. Range B meets its transimpedance,
-bandwidth and stability rows, but it sustains a 4 kohm resonator only at the fast corners. The
+Range A oscillates with its 1 kohm resonator at every corner, and range B with its 4 kohm
+resonator at every corner too, although its loop gain at ss_hot is short of the project's 1.6. The
 Verilog-A model takes its parameters from the transistors at each corner (see below), and
 doc/datasheet.md gives the results. Every open item is listed in `signoff/pending`.
 
@@ -23,11 +23,11 @@ doc/datasheet.md gives the results. Every open item is listed in `signoff/pendin
  sense ---+----->| core_amp ---ap,an--(4 pF)--> follower --X--C1--> inp, inn         |
           |      |  (cascoded pair, R_L)         |  C2, C2B (range) to vss             |
     1 pF electrode                               +--> outp, outn --- load (R_D) ------+--> outp, outn
-          |      |  inn <-- C_dum 1 pF -- drive  |  cascoded X sinks <-- vctl         |
+          |      |  inn <-- C_dum 1.11 pF - drive|  cascoded X sinks <-- vctl         |
  drive <--+------+-------------------------------+-------------------------------------+
    ^                                                        |              ^
    |                                      outp, outn -> cmfb (current mode) -> vctl
-   +--- driver (AC-coupled pre-amplifier, limiting pair, range-switched pole) <- outp, outn
+   +--- driver (three degenerated stages, limiting pair, range B high-pass) <- outp, outn
         bias (constant gm, start-up) -> ibias_cmfb, ibias_drv, vicm, vocm
 ```
 
@@ -36,27 +36,79 @@ doc/datasheet.md gives the results. Every open item is listed in `signoff/pendin
 | pin | direction | function |
 |---|---|---|
 | sense | input | sense electrode, held at virtual ground |
-| drive | output | drive electrode, limited to 33.7 mV peak at 40 MHz at tt and 19.0 to 49.9 mV over corners (oscillator bench, extracted core) |
+| drive | output | drive electrode, limited to 14.8 mV peak at 40 MHz at tt, 0.1 vdd over an rppd tail, and 11.6 to 16.6 mV over corners in both ranges (oscillator benches, extracted core) |
 | outp, outn | output | differential transimpedance output, common mode 0.7 vdd |
-| range | input | low: range A (66 dBohm); high: range B (78 dBohm, narrower driver) |
+| range | input | low: range A (66 dBohm); high: range B (78 dBohm, driver band-pass with lead at 40 MHz) |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 ## Results
+
+Every gating row at its worst corner, from `signoff run signoff/esscat.toml` (the view column says
+which netlist the row's bench ran on; the core is drawn, the other blocks are schematics):
+
+<!-- results summary: written by doc/datasheet.py, do not edit by hand -->
+| row | limit | worst corner | status | view |
+|---|---|---|---|---|
+| z_a | ≥ 64 and ≤ 68 dBohm | 65.39 (ff_hot) | met | extracted core |
+| z_a_mismatch | ≥ 64 and ≤ 68 dBohm | 66.39 (tt sample 3) | met | extracted core |
+| z_b | ≥ 76 and ≤ 80 dBohm | 77.03 (ff_hot) | met | extracted core |
+| z_b_mismatch | ≥ 76 and ≤ 80 dBohm | 77.55 (tt sample 8) | met | extracted core |
+| bw_a | ≥ 400 MHz | 405.5 (ss_hot) | met | extracted core |
+| bw_b | ≥ 120 MHz | 134.6 (ss_hot) | met | extracted core |
+| phase_a | ≤ 12 deg | 3.243 (ss_cold) | met | extracted core |
+| noise_a | ≤ 6 pA/rtHz | 4.219 (ff_hot) | met | extracted core |
+| noise_a_schematic | ≤ 6 pA/rtHz | 4.329 (ff_hot) | met | schematic core |
+| pm_loop_a | ≥ 45 deg | 72.39 (ss_cold) | met | schematic core |
+| pm_loop_b | ≥ 45 deg | 47.99 (ss_cold) | met | schematic core |
+| pm_cm_a | ≥ 45 deg | 73.08 (ff_cold) | met | schematic core |
+| pm_cm_b | ≥ 45 deg | 65.94 (ff_cold) | met | schematic core |
+| startup | ≤ 400 cycles | 150.3 (ss_hot) | met | extracted core |
+| oscillation | ≥ 10 mV | 12.79 (ss_hot) | met | extracted core |
+| oscillation_tt | ≥ -5000 and ≤ 5000 ppm | -279.8 (tt) | met | extracted core |
+| power | ≤ 10 mW | 5.093 (tt) | met | extracted core |
+| bias_startup | ≤ 10 us | 0 (tt) | met | extracted core |
+| model_bandwidth | ≤ 15 % | 2.694 (ss_hot) | met | model |
+| bias_conducting | ≤ 5 % | 0.1663 (ss_cold) | met | extracted core |
+| bias_reference | ≥ 16 uA | 32.9 (ss_cold) | met | extracted core |
+| startup_b | ≤ 400 cycles | 371.6 (ss_hot) | met | extracted core |
+| oscillation_b | ≥ 10 mV | 11.64 (ss_hot) | met | extracted core |
+| oscillation_b_tt | ≥ -5000 and ≤ 5000 ppm | 1725 (tt) | met | extracted core |
+| loop_gain_a | ≥ 1.6  | 2.296 (ss_hot) | met | extracted core |
+| loop_gain_b | ≥ 1.6  | 1.46 (ss_hot) | unmet, open | extracted core |
+| drive_window_a | ≥ 12.55 and ≤ 16.97 mV | 12.79 (ss_hot) | met | extracted core |
+| drive_window_b | ≥ 12.59 and ≤ 17.03 mV | 11.64 (ss_hot) | unmet, open | extracted core |
+| swing_a | ≥ 0 mV | 5.507 (ff_hot) | met | schematic core |
+| swing_b | ≥ 0 mV | 19.39 (ff_hot) | met | schematic core |
+| startup_mismatch | ≤ 400 cycles | 111.2 (tt sample 4) | met | extracted core |
+| startup_b_mismatch | ≤ 400 cycles | 163.7 (tt sample 4) | met | extracted core |
+| bw_b_mismatch | ≥ 120 MHz | 129.3 (ss_hot sample 6) | met | extracted core |
+| gm_feedthrough_a | ≥ 6 dB | 13.34 (ss_cold) | met | schematic core |
+| gm_feedthrough_b | ≥ 6 dB | 9.943 (ss_cold) | met | schematic core |
+| headroom | ≥ 0 mV | 43.88 (ss_hot) | met | schematic core |
+| headroom_margin | ≥ 40 mV | 43.88 (ss_hot) | met | schematic core |
+| headroom_low_supply | ≥ 40 mV | 51.28 (ff_hot vdd=1.08) | met | schematic core |
+| z_a_low_supply | ≥ 64 and ≤ 68 dBohm | 64.59 (ff_hot vdd=1.08) | met | extracted core |
+| headroom_mismatch | ≥ 0 mV | 23.14 (ss_hot sample 10) | met | schematic core |
+| model_bw_b | ≥ 120 MHz | 131 (ss_hot) | met | model |
+<!-- end of results summary -->
 
 doc/datasheet.md holds every row of the specification and of the project in three views
 (schematic, extracted core, model), with its value at tt and its worst corner, the supply power,
 the area of the drawn core, the model's parameters and its long records. Its tables are written
 by `doc/datasheet.py` from the runs that it names. In short, on the extracted core:
 
-- range A meets every row at every corner, including start-up on its 1 kohm resonator;
-- range B meets its transimpedance, bandwidth and stability rows, but sustains the 4 kohm
-  resonator only at the fast corners;
-- the first-cut driver leaves too little headroom at the hot corners;
+- range A meets every row at every corner, including start-up on its 1 kohm resonator (78 to
+  150 cycles) and a drive within 15% of its tt value;
+- range B starts on the 4 kohm resonator at every corner (121 to 372 cycles), but its zero-phase
+  loop gain at ss_hot is 1.46 against 1.6 and its drive there 21% below tt, and it keeps its
+  residual feedthrough margin only for an electrode of 0.95 to 1.0 pF;
+- every device keeps 40 mV of V_DS - V_DSsat at every corner, and the TIA stays saturated over a
+  settled cycle in both ranges;
 - the Verilog-A model agrees with the transistors' bandwidth within 15% in both ranges at every
   corner (model_bandwidth).
 
 The drawn core alone (`signoff run signoff/tia_core.toml`) passes DRC and LVS, meets core_z_a and
-has an area of 107,055 um2.
+has an area of 107,996 um2.
 
 ## Behavioural model
 

@@ -64,53 +64,59 @@ rows gate nothing.
 <!-- results table: written by doc/datasheet.py, do not edit by hand -->
 | row | limit | schematic | extracted core | model | status |
 |---|---|---|---|---|---|
-| z_a | ≥ 64 and ≤ 68 dBohm | 65.86, worst 65.16 (ff_hot) | 66.07, worst 65.4 (ff_hot) | 66.08, worst 65.41 (ff_hot) | met |
-| z_a_mismatch | ≥ 64 and ≤ 68 dBohm | not run | 66.32 (tt sample 9, 12 samples) | not modelled | met |
-| z_b | ≥ 76 and ≤ 80 dBohm | 77.97, worst 77.23 (ff_hot) | 77.79, worst 77.05 (ff_hot) | 77.83, worst 77.08 (ff_hot) | met |
-| z_b_mismatch | ≥ 76 and ≤ 80 dBohm | not run | 77.68 (tt sample 1, 12 samples) | not modelled | met |
-| bw_a | ≥ 400 MHz | 647.7, worst 490.6 (ss_hot) | 554.7, worst 419.9 (ss_hot) | 555.8, worst 420.9 (ss_hot) | met |
-| bw_b | ≥ 120 MHz | 230.7, worst 147.3 (ss_hot) | 216.6, worst 141.5 (ss_hot) | 209.8, worst 136 (ss_hot) | met |
-| phase_a | ≤ 12 deg | 0.5803, worst 1.939 (ss_cold) | 1.492, worst 2.873 (ss_cold) | 1.563, worst 2.918 (ss_cold) | met |
-| noise_a | ≤ 6 pA/rtHz | 3.76, worst 4.326 (ff_hot) | 3.681, worst 4.216 (ff_hot) | 3.681, worst 4.216 (ff_hot) | met |
-| noise_a_schematic | ≤ 6 pA/rtHz | 3.76, worst 4.326 (ff_hot) | schematic core only | not modelled | met |
-| pm_loop_a | ≥ 45 deg | 90.3, worst 79.29 (ss_cold) | schematic core only | not modelled | met |
-| pm_loop_b | ≥ 45 deg | 99.38, worst 97.51 (ss_cold) | schematic core only | not modelled | met |
-| pm_cm_a | ≥ 45 deg | 86.18, worst 73.18 (ff_cold) | schematic core only | not modelled | met |
-| pm_cm_b | ≥ 45 deg | 77.76, worst 61.39 (ff_cold) | schematic core only | not modelled | met |
-| startup | ≤ 400 cycles | 150.1, worst 298.9 (ss_hot) | 149.3, worst 308.2 (ss_hot) | not modelled | met |
-| oscillation | ≥ 10 mV | 33.63, worst 19.09 (ss_cold) | 33.68, worst 19.02 (ss_cold) | not modelled | met |
-| oscillation_tt | ≥ -5000 and ≤ 5000 ppm | 949 (tt) | 713.1 (tt) | not modelled | met |
-| power | ≤ 10 mW | 4.567 (tt) | 4.567 (tt) | not modelled | met |
+| z_a | ≥ 64 and ≤ 68 dBohm | 65.81, worst 65.16 (ff_hot) | 66.02, worst 65.39 (ff_hot) | 66.03, worst 65.4 (ff_hot) | met |
+| z_a_mismatch | ≥ 64 and ≤ 68 dBohm | not run | 66.39 (tt sample 3, 12 samples) | not modelled | met |
+| z_b | ≥ 76 and ≤ 80 dBohm | 77.9, worst 77.21 (ff_hot) | 77.72, worst 77.03 (ff_hot) | 77.64, worst 76.95 (ff_hot) | met |
+| z_b_mismatch | ≥ 76 and ≤ 80 dBohm | not run | 77.55 (tt sample 8, 12 samples) | not modelled | met |
+| bw_a | ≥ 400 MHz | 622.5, worst 470.8 (ss_hot) | 536.3, worst 405.5 (ss_hot) | 536.8, worst 406.1 (ss_hot) | met |
+| bw_b | ≥ 120 MHz | 219.7, worst 139.7 (ss_hot) | 207.1, worst 134.6 (ss_hot) | 202, worst 131 (ss_hot) | met |
+| phase_a | ≤ 12 deg | 0.9095, worst 2.324 (ss_cold) | 1.807, worst 3.243 (ss_cold) | 1.826, worst 3.242 (ss_cold) | met |
+| noise_a | ≤ 6 pA/rtHz | 3.783, worst 4.329 (ff_hot) | 3.702, worst 4.219 (ff_hot) | 3.702, worst 4.219 (ff_hot) | met |
+| noise_a_schematic | ≤ 6 pA/rtHz | 3.783, worst 4.329 (ff_hot) | schematic core only | not modelled | met |
+| pm_loop_a | ≥ 45 deg | 80.25, worst 72.39 (ss_cold) | schematic core only | not modelled | met |
+| pm_loop_b | ≥ 45 deg | 62.55, worst 47.99 (ss_cold) | schematic core only | not modelled | met |
+| pm_cm_a | ≥ 45 deg | 86.14, worst 73.08 (ff_cold) | schematic core only | not modelled | met |
+| pm_cm_b | ≥ 45 deg | 80.48, worst 65.94 (ff_cold) | schematic core only | not modelled | met |
+| startup | ≤ 400 cycles | 97.25, worst 145.2 (ss_hot) | 97.52, worst 150.3 (ss_hot) | not modelled | met |
+| oscillation | ≥ 10 mV | 14.76, worst 12.84 (ss_hot) | 14.76, worst 12.79 (ss_hot) | not modelled | met |
+| oscillation_tt | ≥ -5000 and ≤ 5000 ppm | -22.96 (tt) | -279.8 (tt) | not modelled | met |
+| power | ≤ 10 mW | 5.093 (tt) | 5.093 (tt) | not modelled | met |
 | bias_startup | ≤ 10 us | 0, worst 0 (tt) | 0, worst 0 (tt) | not modelled | met |
-| model_bandwidth | ≤ 15 % | model row | model row | 3.116, worst 3.845 (ss_hot) | met |
-| noise_a_stretch | ≤ 4 pA/rtHz | 3.76, worst 4.326 (ff_hot) | 3.681, worst 4.216 (ff_hot) | 3.681, worst 4.216 (ff_hot) | stretch, gates nothing |
-| bw_a_stretch | ≥ 600 MHz | 647.7, worst 490.6 (ss_hot) | 554.7, worst 419.9 (ss_hot) | 555.8, worst 420.9 (ss_hot) | stretch, gates nothing |
+| model_bandwidth | ≤ 15 % | model row | model row | 2.464, worst 2.694 (ss_hot) | met |
+| noise_a_stretch | ≤ 4 pA/rtHz | 3.783, worst 4.329 (ff_hot) | 3.702, worst 4.219 (ff_hot) | 3.702, worst 4.219 (ff_hot) | stretch, gates nothing |
+| bw_a_stretch | ≥ 600 MHz | 622.5, worst 470.8 (ss_hot) | 536.3, worst 405.5 (ss_hot) | 536.8, worst 406.1 (ss_hot) | stretch, gates nothing |
 | bias_conducting | ≤ 5 % | 0.1609, worst 0.1663 (ss_cold) | 0.1609, worst 0.1663 (ss_cold) | not modelled | met |
 | bias_reference | ≥ 16 uA | 51.17, worst 32.9 (ss_cold) | 51.17, worst 32.9 (ss_cold) | not modelled | met |
-| startup_b | ≤ 400 cycles | no value | no value | not modelled | unmet, open |
-| oscillation_b | ≥ 10 mV | no value | no value | not modelled | unmet, open |
-| oscillation_b_tt | ≥ -5000 and ≤ 5000 ppm | no value | no value | not modelled | unmet, open |
-| startup_mismatch | ≤ 400 cycles | not run | 176 (tt sample 4, 6 samples) | not modelled | met |
-| startup_b_mismatch | ≤ 400 cycles | not run | no value | not modelled | unmet, open |
-| bw_b_mismatch | ≥ 120 MHz | not run | 138.4 (ss_hot sample 7, 12 samples) | not modelled | met |
-| gm_feedthrough_a | ≥ 6 dB | 35.41, worst 11.33 (ff_cold) | schematic core only | not modelled | met |
-| gm_feedthrough_b | ≥ 6 dB | 31.53, worst 9.614 (ff_cold) | schematic core only | not modelled | met |
-| headroom | ≥ 0 mV | 65.57, worst 17.69 (ff_hot) | schematic core only | not modelled | met |
-| headroom_margin | ≥ 40 mV | 65.57, worst 17.69 (ff_hot) | schematic core only | not modelled | unmet, open |
-| headroom_low_supply | ≥ 40 mV | 1.643 (ff_hot vdd=1.08) | schematic core only | not modelled | unmet, open |
-| z_a_low_supply | ≥ 64 and ≤ 68 dBohm | 64.39 (ff_hot vdd=1.08) | 64.6 (ff_hot vdd=1.08) | not modelled | met |
-| headroom_mismatch | ≥ 0 mV | -14.8 (ff_hot sample 6, 24 samples) | schematic core only | not modelled | unmet, open |
-| model_bw_b | ≥ 120 MHz | model row | model row | 209.8, worst 136 (ss_hot) | met |
+| startup_b | ≤ 400 cycles | 133, worst 317.6 (ss_hot) | 136.5, worst 371.6 (ss_hot) | not modelled | met |
+| oscillation_b | ≥ 10 mV | 14.85, worst 11.94 (ss_hot) | 14.81, worst 11.64 (ss_hot) | not modelled | met |
+| oscillation_b_tt | ≥ -5000 and ≤ 5000 ppm | 1940 (tt) | 1725 (tt) | not modelled | met |
+| loop_gain_a | ≥ 1.6  | 4.15, worst 2.401 (ss_hot) | 4.031, worst 2.296 (ss_hot) | not modelled | met |
+| loop_gain_b | ≥ 1.6  | 2.882, worst 1.551 (ss_hot) | 2.786, worst 1.46 (ss_hot) | not modelled | unmet, open |
+| drive_window_a | ≥ 12.55 and ≤ 16.97 mV | 14.76, worst 12.84 (ss_hot) | 14.76, worst 12.79 (ss_hot) | not modelled | met |
+| drive_window_b | ≥ 12.59 and ≤ 17.03 mV | 14.85, worst 11.94 (ss_hot) | 14.81, worst 11.64 (ss_hot) | not modelled | unmet, open |
+| swing_a | ≥ 0 mV | 73.53, worst 5.507 (ff_hot) | schematic core only | not modelled | met |
+| swing_b | ≥ 0 mV | 71.38, worst 19.39 (ff_hot) | schematic core only | not modelled | met |
+| startup_mismatch | ≤ 400 cycles | not run | 111.2 (tt sample 4, 6 samples) | not modelled | met |
+| startup_b_mismatch | ≤ 400 cycles | not run | 163.7 (tt sample 4, 6 samples) | not modelled | met |
+| bw_b_mismatch | ≥ 120 MHz | not run | 129.3 (ss_hot sample 6, 12 samples) | not modelled | met |
+| gm_feedthrough_a | ≥ 6 dB | 17, worst 13.34 (ss_cold) | schematic core only | not modelled | met |
+| gm_feedthrough_b | ≥ 6 dB | 13.41, worst 9.943 (ss_cold) | schematic core only | not modelled | met |
+| headroom | ≥ 0 mV | 85.01, worst 43.88 (ss_hot) | schematic core only | not modelled | met |
+| headroom_margin | ≥ 40 mV | 85.01, worst 43.88 (ss_hot) | schematic core only | not modelled | met |
+| headroom_low_supply | ≥ 40 mV | 51.28 (ff_hot vdd=1.08) | schematic core only | not modelled | met |
+| z_a_low_supply | ≥ 64 and ≤ 68 dBohm | 64.39 (ff_hot vdd=1.08) | 64.59 (ff_hot vdd=1.08) | not modelled | met |
+| headroom_mismatch | ≥ 0 mV | 23.14 (ss_hot sample 10, 24 samples) | schematic core only | not modelled | met |
+| model_bw_b | ≥ 120 MHz | model row | model row | 202, worst 131 (ss_hot) | met |
 
 The model bench fitted these parameters at each corner (extracted core):
 
 | corner | bw error A (%) | bw error B (%) | rin_a (ohm) | rin_b (ohm) | vsw_a (mV) | vsw_b (mV) | gd_a | gd_b | fh_a (MHz) | fh_b (MHz) | vlim (mV) | rdrv (ohm) | idd (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.1938 | -3.116 | 80.99 | 218.5 | 336.8 | 460.6 | 2.036 | 2.029 | 113.6 | 26.19 | 32.05 | 157.4 | 3.806 |
-| ss_cold | 0.2174 | -2.428 | 88.92 | 244.9 | 334.5 | 430 | 1.468 | 1.461 | 102.2 | 21.59 | 19.93 | 171.8 | 2.626 |
-| ss_hot | 0.2409 | -3.845 | 120.4 | 365.8 | 299.7 | 346 | 1.517 | 1.51 | 109 | 22.29 | 30 | 173.4 | 3.025 |
-| ff_cold | 0.0691 | -1.237 | 57.8 | 138.8 | 245.7 | 603.9 | 2.719 | 2.713 | 117.3 | 30.95 | 36.47 | 143 | 4.916 |
-| ff_hot | 0.119 | -3.593 | 78.86 | 213.2 | 165.8 | 415.2 | 2.468 | 2.463 | 131.2 | 33.15 | 46.07 | 144.2 | 5.499 |
+| tt | 0.09592 | -2.464 | 84.03 | 228.8 | 258.2 | 362.1 | 4.528 | 2.541 | 157 | 1447 | 13.2 | 199.3 | 4.244 |
+| ss_cold | 0.1556 | -2.265 | 91.98 | 254.3 | 275.7 | 339.1 | 4.116 | 2.089 | 126.3 | 1367 | 11.9 | 216.5 | 2.951 |
+| ss_hot | 0.1394 | -2.694 | 124.1 | 373.7 | 240.5 | 289.3 | 3.3 | 1.763 | 153.3 | 1223 | 11.9 | 220.4 | 3.409 |
+| ff_cold | -0.03564 | -0.9539 | 60.21 | 150 | 206.8 | 448.2 | 6.277 | 3.703 | 168.2 | 1628 | 14.48 | 180.4 | 5.433 |
+| ff_hot | 0.00254 | -2.581 | 81.18 | 220.4 | 166.2 | 374.4 | 4.974 | 3.007 | 205 | 1480 | 14.43 | 183 | 6.096 |
 <!-- end of results table -->
 
 ## Model
@@ -139,7 +145,11 @@ notes). The bench then runs the model in the same fixture and prints its bandwid
 transistors, the larger of the two ranges, for the model_bandwidth row. The model has no flicker
 noise. The TIA's limiter follows the transistors' clip within 0.5 points of compression up to 200 uA in
 range A at tt and ss_hot (model bench, extracted core, design notes). The model records below were
-made before the knee limiter and the cancellation offset, and were not run again.
+made before the knee limiter, the cancellation offset and the new driver, and were not run again.
+On the new driver's card `make model-records` stops, because ngspice cuts the fixed 0.5 ns step
+around the hard-limited drive edges (62% of the steps are 0.5 ns in range A, 52% in range B, at
+tt), and the records' whole-period windows need the fixed step. This is listed as open
+(model_records).
 
 ### Long records on the model
 
@@ -201,16 +211,15 @@ Total run time 49 s
 
 With the parameters of tt, range A starts in 11,583 cycles and settles at 35 mV of drive, and the
 estimate gives about -137 dBc/Hz from 10 kHz out, within 2.4 dB of Leeson's formula (model,
-`make model-records` on the circuits of this commit). Range B does
-not oscillate on the model at tt: its loop gain is 0.17 where the loop phase is zero, because
-the TIA and driver lag by 85 degrees at 40 MHz. This agrees with the transistors, where range B
-oscillates only at the fast corners.
+`make model-records` on the first-cut driver, an earlier commit). Range B did not oscillate on
+that model at tt: its loop gain was 0.17 where the loop phase is zero, because the first-cut TIA
+and driver lagged by 85 degrees at 40 MHz.
 
 ## Supply and area
 
 | quantity | value | run |
 |---|---|---|
-| supply power, idle, range A, tt | 4.567 mW (3.81 mA at 1.2 V) | power bench at tt, extracted core, `signoff run signoff/esscat.toml` |
+| supply power, idle, range A, tt | 5.093 mW (4.24 mA at 1.2 V) | power bench at tt, extracted core, `signoff run signoff/esscat.toml` |
 | area of the drawn core | 107,996 um2 (tia_core: core amplifier, followers, R_D, 14 x 13 units of MIM with its dummy ring) | `signoff run signoff/tia_core.toml` |
 
 The CMFB, the driver and the bias are not drawn yet, so the area of the whole IP is not known.
@@ -224,40 +233,41 @@ The drawn core passes the kit's DRC with no violation and matches its schematic 
 
 ![Range A start-up](startup_a.png)
 
-Both plots are drawn by `make plots` (doc/plots.py) from the raw files of the extracted run.
+![Range B start-up](startup_b.png)
+
+![Settled drive waveform](drive.png)
+
+The plots are drawn by `make plots` (doc/plots.py) from the raw files of the extracted run
+(`make signoff`). There is no input-noise curve, because noise_a computes the noise at 40 MHz
+alone.
 
 ## Electrode tolerance
 
 C_dum and its cancellation offset (1.11 pF at typical MIM) cancel the feedthrough of a 1 pF
 electrode exactly at the thin MIM corner and over-cancel it elsewhere. With the electrode stepped
-from 0.8 to 1.2 pF (`make review`, stability_a and stability_b on the core schematic, first-cut
-driver), the residual feedthrough loop keeps 6 dB of gain margin from 0.8 to 1.1 pF at tt and
-ff_cold in both ranges. At 1.2 pF range B keeps 4.2 dB at ff_cold. The other corners were not
-stepped.
+from 0.8 to 1.2 pF (`make review`, stability_a and stability_b on the core schematic), the residual feedthrough loop keeps 6 dB of gain
+margin and the capacitive loop 45 degrees at tt and ff_cold for these electrodes:
+
+| range | electrode |
+|---|---|
+| A | 0.8 to 1.1 pF |
+| B | 0.95 to 1.0 pF |
+
+The other corners were not stepped. The range B window is an open item (electrode_tolerance_b).
 
 ## Open items
 
 The rows that are unmet are listed in signoff/pending with their best figures and reasons. In
-short:
+short, from the extracted run at the five corners unless said otherwise:
 
-- Range B does not sustain its 4 kohm resonator at tt, ss_cold and ss_hot (startup_b,
-  oscillation_b, oscillation_b_tt, startup_b_mismatch). It oscillates at ff_cold (244 cycles,
-  28.6 mV of drive) and ff_hot (414 cycles, 30.8 mV), both from the oscillator_b bench of the
-  extracted run, before the offset. A cancellation offset of a ninth of C_dum now keeps every
-  locked corner from under-cancelling, and the residual loop keeps 26.6 dB or more in range B
-  (stability_b, core schematic). Three driver attempts on it are recorded in the design notes.
-  Their gain still carries 1/g_m and falls by about 2.2 times from cold to hot, so range B starts
-  at ss_hot only where ss_cold loses pm_loop_b. The first-cut driver stays.
-- The first-cut driver keeps only 17.7 mV of V_DS - V_DSsat at the hot corners and 1.6 mV at ff,
-  125 C, 1.08 V, against 40 mV (headroom_margin, headroom_low_supply), and one device leaves
-  saturation in one mismatch sample at ff_hot (headroom_mismatch). Every TIA and CMFB device
-  keeps 44.7 mV or more. These figures come from the headroom bench of the extracted run, which
-  simulates the core's schematic.
-- Over a settled cycle the TIA leaves saturation before the driver limits at the hot corners
-  (swing_a and swing_b, now rows, from the swing benches on the core's schematic), the drive
-  amplitude spreads beyond 15 mV plus or minus 15% (drive_window_a, drive_window_b), and the
-  zero-phase loop gain falls below 1.6 at the slow corners (loop_gain_a, loop_gain_b), and z_b falls to
-  75.6 dBohm at ss transistors with bcs passives, 1.08 V, 125 C (crossing_z_b, from
-  `make crossings` on the extracted core). Both come from the design review and are not fixed.
+- Range B sustains its 4 kohm resonator at every corner (121 to 372 cycles), but its zero-phase
+  loop gain at ss_hot is 1.46 against 1.6 (loop_gain_b), and its drive there is 11.64 mV, 21% below
+  tt (drive_window_b). More range B gain costs pm_loop_b at ss_cold, because C_dum and its offset
+  over-cancel by 22% at the slow corners. The design notes record the four driver attempts.
+- Range B tolerates an electrode of only 0.95 to 1.0 pF (electrode_tolerance_b, above).
+- At the crossings (`make crossings`, not run in CI), range B with wcs passives at 1.32 V has
+  pm_loop_b down to 10.9 degrees (crossing_stability_b), the follower sink cascode keeps 17.1 mV at
+  ss transistors with bcs passives, 1.08 V, 125 C (crossing_headroom), range B at that crossing has
+  a loop gain of 1.04 (crossing_oscillator_b), and z_b falls to 75.5 dBohm there (crossing_z_b).
 - The model's dummy electrode (cdum) stays at 1 pF and does not follow the MIM corner, so
   the model does not show the residual feedthrough's spread over corners.
