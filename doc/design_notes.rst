@@ -516,6 +516,10 @@ Range B now sustains its 4 kohm resonator at every corner, and range A starts wi
 Every driver device keeps 43.9 mV or more of V_DS - V_DSsat at the five corners and 51.3 mV at ff,
 125 C, 1.08 V (headroom bench). Supply power is 5.09 mW at tt.
 
+The rhigh degeneration (2 kohm, l = 0.735 um) and the range B shunts (1.5 kohm, l = 0.55 um) are
+shorter than the kit PCell's default length of 0.96 um. They will be drawn wider and longer at the
+same number of squares when the driver is drawn, and simulated again then.
+
 Two range B rows stay open. The zero-phase loop gain at ss_hot is 1.46 against 1.6, and the drive
 there is 11.64 mV, 21% below tt, because the output pair limits softly at that loop gain. The range
 B gain was raised in steps with the shaping otherwise fixed (schematic, oscillator_b at ss_hot and

@@ -176,13 +176,18 @@ def knee_fundamental(amplitude, limit, knee):
 
 # FITS
 
-def _band(freq, response, start, stop, what):
+def _sweep(freq, response, what, name="response"):
     freq = np.asarray(freq, dtype=float)
     response = np.asarray(response)
     if freq.ndim != 1 or response.shape != freq.shape or freq.size < 2:
-        raise measure.MeasureError(f"{what}: frequency and response must be 1-D and of one length")
+        raise measure.MeasureError(f"{what}: frequency and {name} must be 1-D and of one length")
     if not np.all(np.isfinite(freq)) or not np.all(np.isfinite(response)):
-        raise measure.MeasureError(f"{what}: the response holds NaN or inf")
+        raise measure.MeasureError(f"{what}: the {name} holds NaN or inf")
+    return freq, response
+
+
+def _band(freq, response, start, stop, what):
+    freq, response = _sweep(freq, response, what)
     if stop > freq[-1]:
         raise measure.MeasureError(f"{what}: the sweep ends at {freq[-1]:g} Hz, short of "
                                    f"{stop:g} Hz")
@@ -258,12 +263,7 @@ def fit_tia(freq, z, rin, start=TIA_FIT_START_HZ):
 
 def driver_band(freq, gain, what="driver_band"):
     """The part of the sweep around the peak of |gain| that stays within DRIVER_BAND_DB of it."""
-    freq = np.asarray(freq, dtype=float)
-    gain = np.asarray(gain)
-    if freq.ndim != 1 or gain.shape != freq.shape or freq.size < 2:
-        raise measure.MeasureError(f"{what}: frequency and gain must be 1-D and of one length")
-    if not np.all(np.isfinite(freq)) or not np.all(np.isfinite(gain)):
-        raise measure.MeasureError(f"{what}: the gain holds NaN or inf")
+    freq, gain = _sweep(freq, gain, what, "gain")
     magnitude = np.abs(gain)
     peak = int(np.argmax(magnitude))
     inside = magnitude >= magnitude[peak] * 10 ** (-DRIVER_BAND_DB / 20)

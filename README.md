@@ -125,7 +125,8 @@ terms and gives its parameters.
 Two commands do all the set-up (Python packages from `requirements.txt`):
 
 - `make oscillator` runs the whole circuit on the 40 MHz, Q 100, 1 kohm resonator at typical and
-  prints its figures (about a minute and a half).
+  prints its figures (3 minutes 40 seconds measured on 8 cores, since the run is one extracted
+  core simulation).
 - `make test` draws the core, runs the measurement tests (pytest), then `signoff run` whole on
   `signoff/tia_core.toml` and `signoff/esscat.toml`, then prints `signoff/pending`. This is the
   command that CI runs.
