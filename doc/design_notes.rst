@@ -804,6 +804,12 @@ loop gain, and at 5.43e-5 against 5.33e-5 on the variant. The motional loop gain
 several loop gains that all reach 1 at the oscillation threshold, so the formula holds near
 T = 1 and is only a guide at T = 2.4.
 
+- With the degenerated driver's card the runs stopped with only 62% (range A) and 52% (range B)
+  of the steps at 0.5 ns, because the hard-limited drive edges made ngspice cut the step. The
+  decks now set trtol=1000, so the step is held by its maximum alone: 99.99% of the steps were
+  0.5 ns in a 20 us test of the range A settle deck, against 93.6% with trtol=40 and 99.2% with
+  100. The records at tt then ran through in both ranges.
+
 Pitfalls of the long runs:
 
 - A ``stop when`` breakpoint stays set after ``resume``, so ngspice halts on every later step

@@ -29,8 +29,9 @@ TEMPERATURE_C = 27
 BOLTZMANN = 1.380649e-23
 
 # Trapezoidal integration at 0.5 ns a step (50 points a cycle), because gear damps a high-Q
-# resonator. ngspice keeps to this step, but at 1 ns it cut the step in places, which the stop
-# rule's fixed sample count cannot follow.
+# resonator. The stop rule's fixed sample count needs the step to stay fixed. At 1 ns ngspice cut
+# it in places, and at 0.5 ns the hard-limited drive edges of a high-gain driver made it cut 38% of
+# the steps, so the runs set trtol=1000 and the step is held by its maximum alone.
 STEP = 0.5e-9
 KICK_TIME = 10e-9
 KICK_AREA = 1.1e-9                    # 1 ns flat top with 0.1 ns edges
@@ -422,7 +423,7 @@ def _tran_deck(fixture, kind, stop_level, simulated_hz, saves):
     let done = 1
   end"""
     return f"""{fixture}
-.option method=trap
+.option method=trap trtol=1000
 .control
 save {' '.join(saves)}
 let chunks = 0

@@ -144,12 +144,9 @@ where its gain is within 20 dB of its peak. The driver's response follows the tr
 notes). The bench then runs the model in the same fixture and prints its bandwidth error against the
 transistors, the larger of the two ranges, for the model_bandwidth row. The model has no flicker
 noise. The TIA's limiter follows the transistors' clip within 0.5 points of compression up to 200 uA in
-range A at tt and ss_hot (model bench, extracted core, design notes). The model records below were
-made before the knee limiter, the cancellation offset and the new driver, and were not run again.
-On the new driver's card `make model-records` stops, because ngspice cuts the fixed 0.5 ns step
-around the hard-limited drive edges (62% of the steps are 0.5 ns in range A, 52% in range B, at
-tt), and the records' whole-period windows need the fixed step. This is listed as open
-(model_records).
+range A at tt and ss_hot (model bench, extracted core, design notes). The records run at a fixed
+0.5 ns step, which ngspice now holds with trtol=1000, because the hard-limited drive edges of the
+new driver made it cut the step.
 
 ### Long records on the model
 
@@ -176,44 +173,59 @@ Phase noise     estimate from .noise of the closed loop with gd scaled for a loo
                 takes S_i from in and R_m and Q_L = Q R_m / (R_m + rin + rdrv).
 
                                     range A             range B
-loop gain T at zero phase           2.8704              0.1729
-zero-phase frequency, ppm           -31.14              -623.59
-loop gain at 40 MHz                 3.329 at -27.6 deg  2.031 at -84.7 deg
-final drive, mV peak                34.95               -
-final motional current, uA peak     27.237              -
-start-up cycles, 1% kick to 90%     11583               -
-growth a cycle, simulated           6.691e-04           -
-growth a cycle, pi (T - 1) / Q      5.876e-04           -
-oscillation frequency, MHz          39.998622           -
-oscillation frequency, ppm          -34.45              -
-  as shown before correction, ppm   -1347.1             -
-settle run, cycles                  24000               -
-  extrapolated remainder, %         -0.029              -
-kick run, cycles                    15479               -
-gd scaled for a loop gain of 0.999  x 0.3665            -
-L(100 Hz) estimate, dBc/Hz          -106.6              -
-L(100 Hz) Leeson, dBc/Hz            -107.3              -
-L(1 kHz) estimate, dBc/Hz           -127.4              -
-L(1 kHz) Leeson, dBc/Hz             -126.6              -
-L(10 kHz) estimate, dBc/Hz          -137.3              -
-L(10 kHz) Leeson, dBc/Hz            -134.9              -
-L(100 kHz) estimate, dBc/Hz         -136.7              -
-L(100 kHz) Leeson, dBc/Hz           -135.2              -
-L(1 MHz) estimate, dBc/Hz           -136.6              -
-L(1 MHz) Leeson, dBc/Hz             -135.2              -
-run time, s                         49                  0
+loop gain T at zero phase           6.1135              3.7815
+zero-phase frequency, ppm           -39.39              +17.75
+loop gain at 40 MHz                 7.614 at -33.9 deg  3.970 at +18.7 deg
+final drive, mV peak                14.68               15.30
+final motional current, uA peak     10.522              3.556
+start-up cycles, 1% kick to 90%     7392                10674
+growth a cycle, simulated           1.743e-03           8.970e-04
+growth a cycle, pi (T - 1) / Q      1.606e-03           8.738e-04
+oscillation frequency, MHz          39.998248           40.000366
+oscillation frequency, ppm          -43.80              +9.14
+  as shown before correction, ppm   -1356.4             -1303.7
+settle run, cycles                  22000               24000
+  extrapolated remainder, %         -0.025              -0.150
+kick run, cycles                    10985               14481
+gd scaled for a loop gain of 0.999  x 0.1839            x 0.3126
+L(100 Hz) estimate, dBc/Hz          -97.8               -96.9
+L(100 Hz) Leeson, dBc/Hz            -98.8               -97.2
+L(1 kHz) estimate, dBc/Hz           -118.9              -116.2
+L(1 kHz) Leeson, dBc/Hz             -118.2              -116.4
+L(10 kHz) estimate, dBc/Hz          -129.3              -127.1
+L(10 kHz) Leeson, dBc/Hz            -126.7              -123.9
+L(100 kHz) estimate, dBc/Hz         -128.3              -128.0
+L(100 kHz) Leeson, dBc/Hz           -127.0              -124.1
+L(1 MHz) estimate, dBc/Hz           -128.2              -127.9
+L(1 MHz) Leeson, dBc/Hz             -127.0              -124.1
+run time, s                         31                  40
 
 Range A oscillates.
-Range B does not oscillate: T = 0.1729 at zero phase, below 1, so it has no start-up or phase-noise record.
-Total run time 49 s
+Range B oscillates.
+Total run time 71 s
 ```
 <!-- end of model records -->
 
-With the parameters of tt, range A starts in 11,583 cycles and settles at 35 mV of drive, and the
-estimate gives about -137 dBc/Hz from 10 kHz out, within 2.4 dB of Leeson's formula (model,
-`make model-records` on the first-cut driver, an earlier commit). Range B did not oscillate on
-that model at tt: its loop gain was 0.17 where the loop phase is zero, because the first-cut TIA
-and driver lagged by 85 degrees at 40 MHz.
+Both ranges oscillate on the model with the parameters of tt. Range A starts in 7,392 cycles and
+range B in 10,674 on the Q-10,000 resonator, and the estimate gives about -129 and -127 dBc/Hz at
+10 kHz, within 2.6 and 3.2 dB of Leeson's formula (model, `make model-records`).
+
+The same records at the other corners (`make model-records RECORDS_CORNER=...`, each on the model
+bench's card of that corner, run once outside CI) give the oscillation frequency against series
+resonance, which is the pull of the sustaining circuit on a Q-10,000 resonator. The slow corners
+are at 1.08 V and the fast ones at 1.32 V, so the two ends of the supply are covered by them.
+
+| corner | range A frequency | range A start-up | range B frequency | range B start-up |
+|---|---|---|---|---|
+| tt, 1.2 V | -43.8 ppm | 7,392 cycles | +9.1 ppm | 10,674 cycles |
+| ss_cold, 1.08 V | -66.9 ppm | 8,192 cycles | -7.8 ppm | 10,511 cycles |
+| ss_hot, 1.08 V | -56.3 ppm | 8,680 cycles | -5.9 ppm | 12,104 cycles |
+| ff_cold, 1.32 V | -32.0 ppm | 6,821 cycles | +24.7 ppm | 10,951 cycles |
+| ff_hot, 1.32 V | -21.7 ppm | 7,004 cycles | no result | no result |
+
+At ff_hot the range B run stopped, because its settled amplitude did not converge, and the model
+bench's range B driver fit there is degenerate (a high-pass of 0.036 MHz and a pole pair at
+1,480 MHz). This is listed as open (model_records).
 
 ## Supply and area
 
