@@ -1,12 +1,11 @@
 """Writes the results table of doc/datasheet.md from the values that the runs left in build/.
 
-Usage: python3 doc/datasheet.py [--keep-records] [EXTRACTED_RUN] [SCHEMATIC_RUN] [MODEL_RECORDS]
+Usage: python3 doc/datasheet.py [EXTRACTED_RUN] [SCHEMATIC_RUN] [MODEL_RECORDS]
 
 EXTRACTED_RUN is the folder of `signoff run signoff/esscat.toml` (build/signoff/esscat),
 SCHEMATIC_RUN that of `make schematic-view` (build/views/schematic) and MODEL_RECORDS that of
 `make model-records` (build/model-records). Each part goes between its marker lines in
-doc/datasheet.md, and a missing run or value stops the script. --keep-records leaves the model
-records as they stand and says so.
+doc/datasheet.md, and a missing run or value stops the script.
 """
 
 import csv
@@ -213,17 +212,12 @@ def replace(text, begin, end, body):
 
 
 def main(argv):
-    keep_records = "--keep-records" in argv
-    argv = [arg for arg in argv if arg != "--keep-records"]
     extracted = Path(argv[1] if len(argv) > 1 else "build/signoff/esscat")
     schematic = Path(argv[2] if len(argv) > 2 else "build/views/schematic")
     model_records = Path(argv[3] if len(argv) > 3 else "build/model-records")
     try:
         text = replace(DATASHEET.read_text(), BEGIN, END, table(extracted, schematic))
-        if keep_records:
-            print("datasheet: model records left as they stand, not written from a run")
-        else:
-            text = replace(text, RECORDS_BEGIN, RECORDS_END, records(model_records))
+        text = replace(text, RECORDS_BEGIN, RECORDS_END, records(model_records))
         readme = replace(README.read_text(), README_BEGIN, README_END, summary(extracted))
         DATASHEET.write_text(text)
         README.write_text(readme)

@@ -101,7 +101,8 @@ by `doc/datasheet.py` from the runs that it names. In short, on the extracted co
   150 cycles) and a drive within 15% of its tt value;
 - range B starts on the 4 kohm resonator at every corner (121 to 372 cycles), but its zero-phase
   loop gain at ss_hot is 1.46 against 1.6 and its drive there 21% below tt, and it keeps its
-  residual feedthrough margin only for an electrode of 0.95 to 1.0 pF;
+  residual feedthrough margin only for an electrode of 0.95 to 1.0 pF (`make review`, core
+  schematic);
 - every device keeps 40 mV of V_DS - V_DSsat at every corner, and the TIA stays saturated over a
   settled cycle in both ranges;
 - the Verilog-A model agrees with the transistors' bandwidth within 15% in both ranges at every
