@@ -1,28 +1,66 @@
-PYTHON ?= python3
+HOST_PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/esscat.toml
 CORE_CONFIG := signoff/tia_core.toml
 
-.PHONY: setup test pytest signoff oscillator review crossings pending layout layout-picture model \
-	model-records schematic-view datasheet plots clean
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+VENV_STAMP := $(VENV)/requirements.stamp
+GDS := build/gds/tia_core.gds
+OSDI := build/osdi/esscat.osdi
 
-setup:
+# The layout script needs the klayout module, which the virtual environment lacks, so its Python
+# is found before the environment goes on PATH.
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),$(shell command -v python3),python3)
+
+# The benches' commands and post scripts call python3 through PATH, and signoff passes PATH on to
+# them, so the virtual environment comes first in every recipe.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+# Needs of every simulation
+SIMULATION := tools $(VENV_STAMP) $(GDS) $(OSDI)
+
+.DELETE_ON_ERROR:
+.PHONY: setup tools test pytest signoff oscillator review crossings pending layout layout-picture \
+	model model-records schematic-view datasheet plots clean
+
+# KIT AND TOOLS
+tools:
+	@if [ -z "$$PDK_ROOT" ]; then \
+	  echo 'missing kit: PDK_ROOT is not set, and the IHP SG13G2 kit is looked for in $$PDK_ROOT/ihp-sg13g2'; exit 1; fi
+	@if [ ! -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" ]; then \
+	  echo "missing kit: $$PDK_ROOT/ihp-sg13g2 (the IHP SG13G2 kit, with libs.tech/ngspice/models inside)"; exit 1; fi
+	@for tool in ngspice openvaf $(SIGNOFF) $(HOST_PYTHON); do \
+	  command -v $$tool > /dev/null || { echo "missing tool: $$tool is not on PATH"; exit 1; }; \
+	done
+	@$(LAYOUT_PYTHON) -c "import pya" 2> /dev/null || \
+	  { echo "missing tool: $(LAYOUT_PYTHON) has no klayout module, set PYTHON_EXE to a Python that has it"; exit 1; }
+
+# PYTHON ENVIRONMENT
+# Debian's python3 is managed by the system (PEP 668) and refuses pip, so every Python step runs
+# in a virtual environment under build/. It is made once and filled again when requirements.txt
+# changes. An environment without pip, as a failed first try leaves it, is made afresh.
+$(VENV_STAMP): requirements.txt
+	if ! $(PYTHON) -m pip --version > /dev/null 2>&1; then rm -rf $(VENV); $(HOST_PYTHON) -m venv $(VENV); fi
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+setup: $(VENV_STAMP)
 
 # TESTS AND SIGN-OFF
 # Both configurations run whole. Their verdicts are kept, and the pending list is printed
 # whatever they were.
-test: setup layout model
+test: $(SIMULATION)
 	$(PYTHON) -m pytest
 	status=0; \
 	$(SIGNOFF) run $(CORE_CONFIG) || status=$$?; \
 	$(SIGNOFF) run $(CONFIG) || status=$$?; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-pytest: setup
+pytest: tools $(VENV_STAMP)
 	$(PYTHON) -m pytest
 
-signoff: layout model
+signoff: $(SIMULATION)
 	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
@@ -30,21 +68,36 @@ pending:
 	@cat signoff/pending
 
 # LAYOUT
-# The drawn core, from the kit's PCells. GDS stays in build/ and is never committed.
-LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+# The drawn core, from the kit's PCells. GDS stays in build/ and is never committed. It is drawn
+# again when its script or a cell changes. `make layout` draws it every time, because the planted
+# faults call it on their patched copies to build them again.
+define draw_layout
+mkdir -p build/gds
+$(LAYOUT_PYTHON) layout/tia_core.py
+endef
 
-layout:
-	mkdir -p build/gds
-	$(LAYOUT_PYTHON) layout/tia_core.py
+$(GDS): layout/tia_core.py $(wildcard cells/*.spice) | tools
+	$(draw_layout)
 
-layout-picture: layout
-	$(LAYOUT_PYTHON) layout/picture.py build/gds/tia_core.gds doc/tia_core_layout.png
+layout: tools
+	$(draw_layout)
+
+layout-picture: tools $(GDS)
+	$(LAYOUT_PYTHON) layout/picture.py $(GDS) doc/tia_core_layout.png
 
 # MODEL
-# The Verilog-A model is compiled on every run and its .osdi stays in build/.
-model:
-	mkdir -p build/osdi
-	openvaf model/esscat.va -o build/osdi/esscat.osdi
+# The Verilog-A model's .osdi stays in build/. `make model` compiles it every time, for the same
+# reason as `make layout`.
+define compile_model
+mkdir -p build/osdi
+openvaf model/esscat.va -o $(OSDI)
+endef
+
+$(OSDI): model/esscat.va | tools
+	$(compile_model)
+
+model: tools
+	$(compile_model)
 
 # MODEL RECORDS
 # Start-up on a Q 10,000 resonator and the phase-noise estimate of the Verilog-A model in both
@@ -55,31 +108,36 @@ RECORDS_OUT ?= build/model-records
 RECORDS_BENCH := $(RECORDS_OUT)-bench
 MODEL_PARAMS ?=
 
-model-records: setup layout model
+model-records: $(SIMULATION)
 	if [ -z "$(MODEL_PARAMS)" ]; then \
 	  $(SIGNOFF) sim $(CONFIG) model --corner $(RECORDS_CORNER) --samples 0 --out $(RECORDS_BENCH) || exit 1; \
 	fi
 	$(PYTHON) -m esscat.records --params $(or $(MODEL_PARAMS),$(RECORDS_BENCH)/spec/model/$(RECORDS_CORNER)/esscat_model.inc) \
-	  --osdi build/osdi/esscat.osdi --out $(RECORDS_OUT)
+	  --osdi $(OSDI) --out $(RECORDS_OUT)
 
 # DESIGN RUNS
-oscillator: setup model
+oscillator: $(SIMULATION)
 	$(SIGNOFF) sim $(CONFIG) oscillator --corner tt --samples 0
 
-# Residual feedthrough with the electrode stepped from 20% below to 20% above its 1 pF, at tt and at
-# ff_cold, where C_dum and its offset cancel it exactly at nominal, then headroom and the follower
-# figures at every corner.
-ELECTRODE_STEPS := 0.8e-12,0.9e-12,0.95e-12,1.05e-12,1.1e-12,1.2e-12
+# Residual feedthrough with the electrode stepped from 20% below to 20% above its 1 pF at every
+# corner in both ranges, then headroom and the follower figures at every corner. The calls run one
+# after another with a process a step, so the target holds at most six, signoff's own included.
+# Each run keeps its folder under build/review, and summary.txt gathers the figure lines for the
+# datasheet.
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+ELECTRODE_STEPS := 0.8e-12,0.9e-12,1e-12,1.1e-12,1.2e-12
+REVIEW_JOBS ?= 5
 
-review: setup layout model
-	for corner in tt ff_cold; do for bench in stability_a stability_b; do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 -j 6 --at electrode=$(ELECTRODE_STEPS) \
+review: $(SIMULATION)
+	rm -rf build/review; mkdir -p build/review
+	{ for corner in $(CORNERS); do for bench in stability_a stability_b; do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 -j $(REVIEW_JOBS) --at electrode=$(ELECTRODE_STEPS) \
 	    --out build/review/$$bench-$$corner | grep -E "^$$bench"; \
-	done; done
-	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
-	  $(SIGNOFF) sim $(CONFIG) headroom --corner $$corner --samples 0 | head -1; \
-	  $(SIGNOFF) sim $(CONFIG) ac_a --corner $$corner --samples 0 | head -1; \
-	done
+	done; done; \
+	for corner in $(CORNERS); do for bench in headroom ac_a; do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 \
+	    --out build/review/$$bench-$$corner | grep -E "^$$bench"; \
+	done; done; } | tee build/review/summary.txt
 
 # Each block's shortest bench at the crossings of benches/crossings.toml, six runs at a time. The
 # oscillator benches take several minutes a run on the extracted core, so only range B runs, and
@@ -90,7 +148,7 @@ CROSSINGS := ss_cold_high_supply ff_hot_low_supply \
 	ff_wcs_cold_low ff_wcs_cold_high ff_wcs_hot_low ff_wcs_hot_high
 CROSSING_BENCHES := ac_a ac_b noise_a stability_a stability_b headroom bias_startup
 
-crossings: setup model
+crossings: $(SIMULATION)
 	rm -rf build/crossings; mkdir -p build/crossings
 	{ for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done; \
 	  echo ss_bcs_hot_low oscillator_b; } | \
@@ -109,18 +167,21 @@ crossings: setup model
 SCHEMATIC_BENCHES := ac_a ac_b noise_a stability_a stability_b oscillator oscillator_b power bias_startup
 JOBS ?= 4
 
-schematic-view: setup model
+schematic-view: $(SIMULATION)
 	$(SIGNOFF) sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic --samples 0 -j $(JOBS) --out build/views/schematic; \
 	  echo "schematic view: signoff sim exited with $$?, rows that miss are in the datasheet"
 
 # Rewrites the results table and the model records of doc/datasheet.md from the last `make signoff`,
 # `make schematic-view` and `make model-records`.
-datasheet:
+datasheet: $(VENV_STAMP)
 	$(PYTHON) doc/datasheet.py build/signoff/esscat build/views/schematic build/model-records
 
 # Only the plots need matplotlib, so CI does not install it.
-plots:
+$(VENV)/plots.stamp: doc/requirements.txt $(VENV_STAMP)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt
+	touch $@
+
+plots: $(VENV)/plots.stamp
 	$(PYTHON) doc/plots.py build/signoff/esscat
 
 clean:

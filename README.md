@@ -123,18 +123,27 @@ terms and gives its parameters.
 
 ## Using it
 
-Two commands do all the set-up (Python packages from `requirements.txt`):
+Two commands do all the set-up on a fresh clone, and either can come first. Each checks first for
+the kit directory `$PDK_ROOT/ihp-sg13g2` and for ngspice, OpenVAF, signoff and the Python with the
+klayout module (`$PYTHON_EXE`, or python3 where it is unset), and stops at once with the name of
+what is missing. It then makes a virtual environment in `build/venv` from `requirements.txt`,
+draws the core and compiles the model. Debian's python3 refuses pip (PEP 668), so every Python
+step runs in that environment, the benches' scripts included. The environment is filled again
+only when `requirements.txt` changes, and the core and the model are built again only when their
+sources change.
 
 - `make oscillator` runs the whole circuit on the 40 MHz, Q 100, 1 kohm resonator at typical and
-  prints its figures (3 minutes 40 seconds measured on 8 cores, since the run is one extracted
-  core simulation).
+  prints its figures (4 minutes 49 seconds measured on a fresh clone with the set-up, since the
+  run is one extracted core simulation).
 - `make test` draws the core, runs the measurement tests (pytest), then `signoff run` whole on
   `signoff/tia_core.toml` and `signoff/esscat.toml`, then prints `signoff/pending`. This is the
   command that CI runs.
 
-`make review` repeats the recorded runs of the design review (residual feedthrough with C_dum 20%
-high and low, headroom at every corner), and `make crossings` runs each block's shortest bench at
-the crossings of the corners (benches/crossings.toml).
+`make review` repeats the runs of the design review. It steps the electrode from 0.8 to 1.2 pF in
+0.1 pF steps at every corner in both ranges (stability_a and stability_b, residual feedthrough),
+then runs headroom and ac_a at every corner, five simulations at a time. Each run keeps its folder
+in `build/review`, and `build/review/summary.txt` collects the figure lines. `make crossings` runs
+each block's shortest bench at the crossings of the corners (benches/crossings.toml).
 
 `make model-records` fits the model at tt with the model bench (RECORDS_CORNER picks another
 corner, MODEL_PARAMS=FILE another card) and runs it on a 40 MHz, Q 10,000 resonator in both
@@ -148,19 +157,22 @@ integration at 0.5 ns a step, because gear damps a high-Q resonator.
 
 `make schematic-view` runs the corner benches on the schematics, and `make datasheet` then
 rewrites the tables of doc/datasheet.md from it, from the last `make signoff` and from
-`make model-records`. `make plots` redraws the datasheet's curves (it installs matplotlib).
+`make model-records`. `make plots` redraws the datasheet's curves, and adds matplotlib to the
+virtual environment for them.
 
 `make layout` draws the analog core from the kit's PCells with `layout/tia_core.py` and writes
-`build/gds/tia_core.gds`, which is never committed. `signoff run signoff/tia_core.toml` then checks
-the drawn core alone (DRC, LVS, capacitance extraction, the core_z_a row on the extracted core and
-the planted layout fault) in about half a minute. `make layout-picture` redraws
-`doc/tia_core_layout.png`.
+`build/gds/tia_core.gds`, which is never committed. It draws every time it is called, as
+`make model` compiles, while the other targets build both only when their sources change.
+`signoff run signoff/tia_core.toml` then checks the drawn core alone (DRC, LVS, capacitance
+extraction, the core_z_a row on the extracted core and the planted layout fault) in about half a
+minute. `make layout-picture` redraws `doc/tia_core_layout.png`.
 
 The project needs ngspice with OSDI support, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3 with numpy and scipy, and `signoff`, the project's sign-off tool. signoff runs the benches in
-`benches/` at the five locked corners and holds each figure to the specification's limits in
-`signoff/esscat.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list.
+Python 3 with its venv module (python3-venv on Debian), a Python with the klayout module, and
+`signoff`, the project's sign-off tool. signoff runs the benches in `benches/` at the five locked
+corners and holds each figure to the specification's limits in `signoff/esscat.limits.toml`. Its
+last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on the pending list.
 
 ## Layout of the project
 
