@@ -184,6 +184,6 @@ xcdum_3 drive inn cap_cmim w=14.855u l=14.855u
 * One ninth of C_dum beside it, so the cancellation is exact at the thin MIM corner (bcs) and
 * over-cancels by up to 22% at the thick one. Under-cancelled, the residual feedthrough loop can
 * oscillate in range B; over-cancelled it only costs loop gain.
-xcoffset drive inn cap_cmim w=8.575u l=8.575u    ; 0.112 pF, a ninth of a unit's area
+xcoffset drive inn cap_cmim w=7.3u l=7.3u    ; 0.081 pF
 
 .ends follower

@@ -9,7 +9,7 @@ import sg13g2_pycell_lib  # registers SG13_dev
 
 # PLACEMENT
 UNIT = 14.855  # MIM unit side, 0.3334 pF
-OFFSET = 8.575  # cancellation offset side, 0.110 pF
+OFFSET = 7.3  # cancellation offset side, 0.081 pF
 PITCH = 18.2  # unit pitch, wide enough for a TopMetal1 bridge and a via in every gap
 CHANNEL = 4.005  # extra gap on the centre line for sense and inn
 COLUMNS, ROWS = 14, 13  # array with its dummy ring
