@@ -21,7 +21,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SIMULATION := tools $(VENV_STAMP) $(GDS) $(OSDI)
 
 .DELETE_ON_ERROR:
-.PHONY: setup tools test pytest signoff oscillator review crossings pending layout layout-picture \
+.PHONY: setup tools test pytest signoff oscillator review study crossings pending layout layout-picture \
 	model model-records schematic-view datasheet plots clean
 
 # KIT AND TOOLS
@@ -102,17 +102,21 @@ model: tools
 # MODEL RECORDS
 # Start-up on a Q 10,000 resonator and the phase-noise estimate of the Verilog-A model in both
 # ranges. The model bench first fits the model to the transistors at RECORDS_CORNER and leaves its
-# .model card in its run folder. MODEL_PARAMS=FILE runs the records on another card instead.
+# .model card in its run folder, at RECORDS_VDD when it is set. MODEL_PARAMS=FILE runs the records
+# on another card instead.
 RECORDS_CORNER ?= tt
+RECORDS_VDD ?=
 RECORDS_OUT ?= build/model-records
 RECORDS_BENCH := $(RECORDS_OUT)-bench
+RECORDS_RUN := $(RECORDS_CORNER)$(if $(RECORDS_VDD),_vdd_$(RECORDS_VDD))
 MODEL_PARAMS ?=
 
 model-records: $(SIMULATION)
 	if [ -z "$(MODEL_PARAMS)" ]; then \
-	  $(SIGNOFF) sim $(CONFIG) model --corner $(RECORDS_CORNER) --samples 0 --out $(RECORDS_BENCH) || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $(RECORDS_CORNER) $(if $(RECORDS_VDD),--at vdd=$(RECORDS_VDD)) \
+	    --samples 0 --out $(RECORDS_BENCH) || exit 1; \
 	fi
-	$(PYTHON) -m esscat.records --params $(or $(MODEL_PARAMS),$(RECORDS_BENCH)/spec/model/$(RECORDS_CORNER)/esscat_model.inc) \
+	$(PYTHON) -m esscat.records --params $(or $(MODEL_PARAMS),$(RECORDS_BENCH)/spec/model/$(RECORDS_RUN)/esscat_model.inc) \
 	  --osdi $(OSDI) --out $(RECORDS_OUT)
 
 # DESIGN RUNS
@@ -138,6 +142,18 @@ review: $(SIMULATION)
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 \
 	    --out build/review/$$bench-$$corner | grep -E "^$$bench"; \
 	done; done; } | tee build/review/summary.txt
+
+# The driver study: the TIA at the five corners, the loop probe and the driver's stage outputs at
+# both supply ends, and the residual loop with the electrode stepped. doc/driver_study.txt is the
+# script's output and names these runs.
+study: $(SIMULATION)
+	rm -rf build/study; mkdir -p build/study
+	$(SIGNOFF) sim doc/study.toml ac_a ac_b --samples 0 -j 6 --out build/study/tia > build/study/tia.log || true
+	$(SIGNOFF) sim doc/study.toml probe_a probe_b driver_stages_a driver_stages_b --samples 0 -j 6 \
+	  --at vdd=1.08,1.32 --out build/study/supply > build/study/supply.log || true
+	$(SIGNOFF) sim doc/study.toml stability_a stability_b --samples 0 -j 6 --at vdd=1.08,1.32 \
+	  --at electrode=0.9e-12,1e-12,1.1e-12 --out build/study/electrode > build/study/electrode.log || true
+	$(PYTHON) doc/driver_study.py build/study > doc/driver_study.txt
 
 # Each block's shortest bench at the crossings of benches/crossings.toml, six runs at a time. The
 # oscillator benches take several minutes a run on the extracted core, so only range B runs, and

@@ -1,9 +1,10 @@
 """Behavioural study of the oscillator loop per corner, from the measured TIA responses.
 
-Usage: python3 doc/driver_study.py [RUNS]
+Usage: python3 doc/driver_study.py [STUDY]
 
-RUNS holds the ac_a and ac_b runs of `signoff sim` as RUNS/ac_a/CORNER/ac.raw and
-RUNS/ac_b/CORNER/ac.raw (default build/study/spec).
+STUDY is the folder of `make study` (default build/study). Its tia/spec holds the ac_a and ac_b
+runs at the five corners, supply/spec the loop probe and the driver's stage outputs at both
+supply ends, and electrode/spec the stability benches with the electrode stepped.
 """
 
 import math
@@ -13,7 +14,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from esscat.loopgain import real_axis_margin_db, zero_phase_gain  # noqa: E402
+from esscat.loopgain import probe_loop_gain, real_axis_margin_db, zero_phase_gain  # noqa: E402
+from esscat.post import motional_loop  # noqa: E402
 from esscat.rawfile import read_plot  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -170,9 +172,113 @@ def swing_budget():
               f"{margin - slope * drive:11.1f}")
 
 
+# FOURTH REVISION
+# Measured runs of `make study`: the loop probe of the oscillator benches alone, the driver's
+# stage outputs and the stability benches with the electrode stepped, each at both supply ends.
+SUPPLIES = (1.08, 1.32)
+ELECTRODES = (0.9e-12, 1e-12, 1.1e-12)
+STAGES = ("d1", "d2", "d3", "d4")
+
+
+def run_folder(runs, bench, corner, **at):
+    runs = Path(runs) / "spec"
+    name = corner + "".join(f"_{key}_{value:g}" for key, value in at.items())
+    folder = Path(runs) / bench / name
+    if not folder.is_dir():
+        raise SystemExit(f"no run {folder}; run make study first")
+    return folder
+
+
+def at_40m(freq, values):
+    return values[np.argmin(np.abs(freq - F0))]
+
+
+def stage_figures(folder):
+    """Gain and phase at 40 MHz of each driver stage and of the output pair, in turn."""
+    plot = read_plot(folder / "driver_stages.raw")
+    freq = plot["frequency"]
+    nodes = [plot["v(inp)"] - plot["v(inn)"]]
+    nodes += [plot[f"v(xdrv.{stage}p)"] - plot[f"v(xdrv.{stage}n)"] for stage in STAGES]
+    nodes.append(plot["v(drive)"])
+    figures = []
+    for before, after in zip(nodes[:-1], nodes[1:]):
+        ratio = at_40m(freq, after / before)
+        figures.append((abs(ratio), math.degrees(np.angle(ratio))))
+    whole = at_40m(freq, nodes[-1] / nodes[0])
+    return figures, (abs(whole), math.degrees(np.angle(whole)))
+
+
+def probe_figures(folder):
+    """Zero-phase loop gain and loop phase at 40 MHz, as the oscillator benches' post reads them."""
+    freq, loop = probe_loop_gain(read_plot(folder / "probe_v.raw"), read_plot(folder / "probe_i.raw"),
+                                 "v(drive)", "i(vprobe)")
+    _, feedthrough = probe_loop_gain(read_plot(folder / "probe_open_v.raw"),
+                                     read_plot(folder / "probe_open_i.raw"), "v(drive)", "i(vprobe)")
+    motional = motional_loop(-loop, -feedthrough)
+    _, gain = zero_phase_gain(freq, motional, F0)
+    return gain, math.degrees(np.angle(at_40m(freq, motional)))
+
+
+def residual_margin(folder):
+    freq, loop = probe_loop_gain(read_plot(folder / "feed_v.raw"), read_plot(folder / "feed_i.raw"),
+                                 "v(drive)", "i(vfeed)")
+    return real_axis_margin_db(freq, loop)
+
+
+def tanh_share(loop_gain, points=2001):
+    """Fundamental of a tanh limiter settled at a small-signal loop gain, over its hard limit."""
+    if not loop_gain > 1:
+        return 0.0
+    theta = np.linspace(0, math.pi, points)
+    step = theta[1] - theta[0]
+
+    def describing(amplitude):
+        integrand = np.tanh(amplitude * np.sin(theta)) * np.sin(theta)
+        return 2 / (math.pi * amplitude) * step * (integrand.sum() - (integrand[0] + integrand[-1]) / 2)
+
+    low, high = 1e-6, 1e3
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if describing(middle) > 1 / loop_gain:
+            low = middle
+        else:
+            high = middle
+    return middle * describing(middle) / (4 / math.pi)
+
+
+def fourth_revision(runs):
+    print("\nfourth revision: measured runs at both supply ends (make study); the probe on the extracted")
+    print("core, the driver stages and the stability benches on schematics")
+    print("Stage columns give gain/phase at 40 MHz of each stage, then the output pair. The drive is an")
+    print("estimate: the tt drive of the oscillator bench scaled by the supply and by a tanh limiter")
+    print("settled at the probe's zero-phase loop gain.")
+    header = (f"{'range':6}{'corner':9}{'vdd':>5}"
+              + "".join(f"{name:>12}" for name in ("stage 1", "stage 2", "stage 3", "stage 4", "output"))
+              + f"{'driver':>13}{'loop gain':>10}{'phase':>7}{'drive mV':>9}"
+              + "".join(f"{f'{1e12 * e:g} pF dB':>11}" for e in ELECTRODES))
+    print(header)
+    for range_name in ("a", "b"):
+        for corner in CORNERS:
+            for supply in SUPPLIES:
+                stages, whole = stage_figures(run_folder(Path(runs) / "supply", f"driver_stages_{range_name}",
+                                                         corner, vdd=supply))
+                gain, phase = probe_figures(run_folder(Path(runs) / "supply", f"probe_{range_name}",
+                                                       corner, vdd=supply))
+                amplitude = DRIVE_TT_MV * supply / SUPPLY["tt"] * tanh_share(gain)
+                line = f"{range_name.upper():6}{corner:9}{supply:5.2f}"
+                line += "".join(f"{stage_gain:7.3f}/{stage_phase:+4.0f}" for stage_gain, stage_phase in stages)
+                line += f"{whole[0]:6.2f}/{whole[1]:+4.0f}  {gain:9.2f}{phase:+7.1f}{amplitude:9.1f}"
+                for electrode in ELECTRODES:
+                    folder = run_folder(Path(runs) / "electrode", f"stability_{range_name}", corner,
+                                        electrode=electrode, vdd=supply)
+                    line += f"{residual_margin(folder):11.1f}"
+                print(line)
+
+
 def main(argv):
-    runs = Path(argv[1]) if len(argv) > 1 else Path("build/study/spec")
-    print("Generated by doc/driver_study.py from the ac_a and ac_b runs in", runs)
+    study_runs = Path(argv[1]) if len(argv) > 1 else Path("build/study")
+    runs = study_runs / "tia" / "spec"
+    print("Generated by doc/driver_study.py from the runs of make study in", study_runs)
     print("Driver output pole at typical:", f"{OUTPUT_POLE / 1e6:g} MHz")
     for name, shaping in SHAPINGS.items():
         study(runs, name, shaping)
@@ -185,6 +291,8 @@ def main(argv):
     study(runs, "chosen", SHAPINGS["chosen"], spread=DEGENERATED_SPREAD, offset=OFFSET,
           spread_name="the degenerated attempt")
     swing_budget()
+
+    fourth_revision(study_runs)
     return 0
 
 
