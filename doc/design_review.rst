@@ -527,8 +527,33 @@ wcs over temperature, so no corner or crossing under-cancels), the divider ratio
 headroom, the output-tail current and power. It did not check the TIA core, the common-mode loop,
 the residual margin at the ff and wcs crossing, mismatch, extraction or bias start-up.
 
-Crossings with the new driver
+Crossings with the fourth cut
 -----------------------------
+
+``make crossings`` ran ac_a, ac_b, noise_a, stability_a, stability_b, headroom and bias_startup at
+the ten crossings with the fourth cut (core extracted for ac and noise, schematic for stability and
+headroom), and oscillator_b at ss transistors with bcs passives, 1.08 V, 125 C. Every figure was met
+except:
+
+- stability_b: pm_loop_b 22.4 degrees and gm_feedthrough_b 3.2 dB at ss, -40 C, 1.32 V; 22.4 degrees
+  and 4.4 dB with ff transistors and wcs passives at -40 C, 1.32 V, and 43.1 degrees there at
+  1.08 V; 36.4 degrees and 5.5 dB with ff transistors and wcs passives at 125 C, 1.32 V. The third
+  cut gave 10.9, 11.4 and 29.5 degrees at the same crossings. Range A keeps every stability row;
+- headroom: the follower cascode at 16.7 mV and the CMFB tail at 17.6 mV at ss transistors with bcs
+  passives, 1.08 V, 125 C (D5; the bias cell's current there is 7% above the third cut's), the
+  driver's output-pair level mirror at 30.0 mV at the same at -40 C, and the follower at 36.7 and
+  38.3 mV with ff transistors and wcs passives at 125 C. The driver's stage tails, which the
+  reviewer's G5 put at risk, keep 63 mV there;
+- oscillator_b at ss transistors with bcs passives, 1.08 V, 125 C: it now settles and starts in
+  391 cycles (the third cut did not settle), but its zero-phase loop gain is 1.44, leading
+  40 degrees, and its drive 11.74 mV;
+- z_b 75.55 and 75.91 dBohm at ss transistors with bcs passives, 1.08 V, 125 C and -40 C (W4).
+
+All of them are listed in signoff/pending. Noise was at most 4.73 pA/rtHz and bw_b at least
+136 MHz.
+
+Crossings with the third cut's driver
+-------------------------------------
 
 ``make crossings`` ran ac_a, ac_b, noise_a, stability_a, stability_b, headroom and bias_startup at
 the ten crossings (core extracted for ac and noise, schematic for stability and headroom), and
@@ -581,3 +606,215 @@ stability and headroom). The oscillator benches were not run there. Every figure
 
 Stability kept 60 degrees or more and the residual loop 11.9 dB or more at every crossing. Noise
 was at most 4.70 pA/rtHz (ss, bcs, 1.08 V, 125 C) and bw_b at least 147 MHz.
+
+Review of the third cut
+-----------------------
+
+The third cut was read as netlists, benches and documents and run as a new user would. Its cases,
+the fix in the plan's fourth revision, and what the present circuit gives. The present circuit is
+the fourth cut: a four-stage driver with a degenerated limiting pair and a load-replica stage level,
+a cascoded bias cell and a 0.081 pF cancellation offset (design notes, "Driver gain held over
+supply"). Figures are from ``signoff run signoff/esscat.toml`` on this cut unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - what was run and what it gave
+   * - E1
+     - At ss, -40 C, 1.32 V range B keeps 10.9 degrees of pm_loop_b and 2.6 dB of residual margin;
+       the driver's 40 MHz gain rises by 41 to 55% from 1.08 to 1.32 V.
+     - serious
+     - A degenerated output pair, ratio-set stage gains, the driver's gain within 15% of tt at
+       every corner and both supply ends.
+     - The driver gain now holds the window at both supply ends (driver_gain_a 3.02 to 3.85 about
+       3.37 at tt, driver_gain_b 1.49 to 1.92 about 1.74). The bias cell's current, which rose by
+       12 to 18% with the supply, now moves by 1.5 to 2.5%. The crossing is not closed:
+       pm_loop_b_high_supply 22.5 degrees and gm_feedthrough_b_high_supply 3.3 dB at ss_cold,
+       because the core's A0 follows (vdd - vicm) and the TIA's gain above 40 MHz with it. Listed.
+   * - E2
+     - Zero-phase loop gain 2.30 to 7.57 (A) and 1.46 to 3.21 (B); loop phase -24 to +15 (A) and
+       -25 to +43 degrees (B); range A's in-loop bandwidth 52 MHz at ss_cold.
+     - serious
+     - Flat gain, the loop phase within 20 degrees, the driver's phase spread at most 15 degrees.
+     - Loop gain 2.40 to 5.20 (A) and 1.74 to 2.66 (B), so loop_gain_b is met. loop_phase_a is met
+       (-17.9 to +16.8 degrees). loop_phase_b is -21.3 to +46.9 degrees and listed, because range
+       B's in-band high-passes lead most at the fast corners, where the loop needs it least. The
+       driver's phase spreads over 18 degrees in range A (driver_a, five corners, both supplies).
+   * - E3
+     - Range B keeps its residual margin only for an electrode of 0.95 to 1.0 pF.
+     - serious
+     - Electrode rows at 0.9 and 1.1 pF in range A; range B's untrimmed range recorded.
+     - pm_loop_a_electrode and gm_feedthrough_a_electrode are met at every corner (70.1 degrees,
+       8.8 dB). Range B's window is in the datasheet from ``make review`` and stays listed
+       (electrode_tolerance_b); the trim is the next step of the plan.
+   * - E4
+     - At ss transistors with bcs passives, 1.08 V, 125 C the follower sink cascode keeps 17.1 mV
+       and range B does not settle.
+     - moderate
+     - The follower gate level from one resistor type or a replica referred to vocm.
+     - One resistor type was tried (rhigh above and below): 36 to 37 mV there, and the swing
+       margin at ff_hot fell to -17.6 mV, so the rppd-over-rhigh divider stays. Listed
+       (crossing_headroom), with the ``make crossings`` run below.
+   * - E5
+     - T0 was not raised: z_b 75.54 dBohm at that crossing; the sense pin swings 0.51 to 0.60 of the
+       drive.
+     - moderate
+     - More T0 as its own step.
+     - Not attempted in this cut; listed (crossing_z_b).
+   * - E6
+     - ``make test`` installs into a system-managed python3 and stops (PEP 668).
+     - minor
+     - A virtual environment under build/.
+     - The Makefile makes build/venv and puts it first on PATH for every Python step and signoff
+       command bench; ``make pytest`` passed in a fresh clone with /usr/bin/python3 (managed by the
+       system) first on PATH.
+   * - E7
+     - The driver's rhigh resistors were shorter than the kit's PCell draws.
+     - caveat
+     - Drawn at a legal length.
+     - Every driver resistor is now at least 0.96 um long; the short ones moved to 0.7u x 1.13u
+       and 0.9u x 1.16u at the same resistance within 0.3% before the redesign.
+   * - E8
+     - ``make oscillator`` on a fresh clone stops at a missing GDS; a missing kit shows only inside
+       an extraction log.
+     - serious
+     - Every simulating target depends on the layout and model; a first check names a missing kit.
+     - ``make oscillator`` first on a fresh clone with an empty HOME drew the core, compiled the model
+       and ran (4 min 49 s); ``PDK_ROOT=/nonexistent make oscillator`` stops at once and names the
+       kit directory.
+
+Review of the fourth revision
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - what was run and what it gave
+   * - F1
+     - A limiting pair with a ratio gain cannot limit hard inside 1.08 V if it keeps the quarter
+       rule.
+     - serious
+     - x near 0.5 at ss_hot, the stage before it swinging 0.5 V peak.
+     - 1.75 kohm of rppd a side, x about 0.4 at ss_hot; the pair's gain is 0.032 to 0.039 and
+       moves by 2 to 3% with the supply (driver stage bench). Four stages give it the input it needs,
+       and the headroom rows are met (43.7 mV at ss_hot, 48.4 mV at ff_hot and 1.08 V).
+   * - F2
+     - Electrode rows at 0.9 and 1.1 pF cannot both hold in range B.
+     - serious
+     - Rows in range A only; range B recorded; the trim gives range B its range.
+     - As planned: range A rows met, range B in ``make review`` and the datasheet.
+   * - F3
+     - The drive window fails at a weakest-corner loop gain of 1.6.
+     - serious
+     - Loop gain of 2.5 or more at the weakest corner.
+     - Weakest loop gains 2.40 (A, ss_cold) and 1.74 (B, ss_hot and ff_hot), short of the plan's
+       2.5. The first full run gave 12.41 mV at ss_cold in range A, below drive_window_a, so the
+       output tail was raised by 5% (800 ohm): the drive is now 12.83 to 16.02 mV (A) and 12.93 to
+       16.09 mV (B), inside both windows. Range B at ff_hot, 1.08 V (11.81 mV) stays listed.
+   * - F4
+     - Tracking RC corners still slide against 40 MHz by 20%.
+     - moderate
+     - Phase budgeted pole by pole, corners five times away, at most three within ten times.
+     - Range A: one corner at 10.6 MHz (3.8 times away) and the output pole; the others near
+       0.5 MHz or above 300 MHz. Range B breaks the rule by design (design notes), and its loop
+       phase is listed.
+   * - F5
+     - The supply-crossing rows missed ff at 1.08 V.
+     - caveat
+     - Rows at ss with 1.32 V and at ff with 1.08 V.
+     - All twelve rows are in signoff/esscat.toml; every range A row and every low-supply row is
+       met, the two high-supply range B rows are listed.
+
+Review of the fourth cut
+------------------------
+
+The changes above were given to a reviewer with the specification and the plan, before the last
+round of tuning, who worked them through by hand and in toy decks of the kit's models and reported
+nine cases. Each has what the circuit as built gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - id
+     - failing case
+     - severity
+     - fix proposed
+     - what was run and what it gave
+   * - G1
+     - Range B's loop phase spans -20 to +47 degrees: its in-band high-passes lead more at the fast
+       corners, the wrong way for the slow corners' lag.
+     - serious
+     - The cancellation trim, or list the row.
+     - Listed (loop_phase_b, -21.3 to +46.9 degrees). The frequency pull at tt is within its row
+       (oscillation_b_tt, 2,092 ppm at Q 100).
+   * - G2
+     - At ss_cold, 1.32 V range B keeps 3.3 dB; a flat driver alone gives 5.1 to 5.8 dB.
+     - serious
+     - The trim, or a steeper range B roll-off above 100 MHz.
+     - Confirmed: 3.3 dB and 22.5 degrees with the supply-flat driver. A switched 150 fF low-pass
+       in range B was tried and cost more pm_loop_b at 1.08 V than it gave (design notes). Listed.
+   * - G3
+     - The mixed rppd and rhigh degeneration follows the resistor corner where transistors do not:
+       up to +50% and -25% at the crossings (toy).
+     - serious
+     - 0.5 um inputs with all-rppd degeneration.
+     - Measured with ``signoff sim benches/crossings.toml driver_a``: 2.65 (ff, wcs) to 3.88 (ss,
+       bcs) at 1.08 V against 3.35 at tt, so +16% and -21%. 0.5 um inputs give about 2.5 a stage
+       (design notes). Recorded; the crossings are outside CI.
+   * - G4
+     - Range B's drive at ss_hot comes out 15% below tt at a loop gain of 1.7.
+     - moderate
+     - Loop gain of 2.5 at the weakest corner.
+     - Range B's drive at ss_hot is 12.93 mV against 14.87 mV at tt (-13%), at a loop gain of 1.74,
+       after the output tail was raised by 5% (800 ohm); drive_window_b is met (oscillator_b,
+       extracted core). ff_hot at 1.08 V gives 11.81 mV and is listed.
+   * - G5
+     - Stage 4's tail margin goes negative at ss, bcs, 125 C if the input V_DS reaches 0.35 V.
+     - moderate
+     - More input V_DS for stage 4 or fewer stages.
+     - The replica drop was cut to 1.3 kohm times 40 uA: the stage tails keep 63 mV and the inputs
+       88 mV at that crossing (headroom bench).
+   * - G6
+     - A tail for x = 0.4 gives 18.5 mV of drive at tt (toy).
+     - moderate
+     - A tail of 0.08 vdd.
+     - Not seen: the drive is 14.50 mV (A) and 14.87 mV (B) at tt and at most 16.09 mV over the
+       corners (oscillator benches, extracted core), and the swing margins are 8.3 mV (A) and
+       30.6 mV (B) at ff_hot; the toy took a larger tail than the built one.
+   * - G7
+     - The 0.081 pF offset fails range A's 1.1 pF electrode row at ff_cold (toy, 4.4 dB).
+     - moderate
+     - Keep 0.1 pF or more.
+     - Not seen: 8.8 dB at ff_cold with 1.1 pF (gm_feedthrough_a_electrode), because the flat
+       driver's gain at ff_cold is lower than the toy's.
+   * - G8
+     - A cascoded bias cell can settle at a second, low current, or lose its cascode lift at low
+       current.
+     - moderate
+     - Show start-up from a slow ramp.
+     - The cell alone starts from a 1 us ramp at the five corners at 1.08 and 1.32 V, and from a
+       100 us ramp at ss and ff, -40 C (scratch transients), and bias_startup is met (1.58 us at
+       ss_cold). Without xs3 it stays off at -40 C.
+   * - G9
+     - Range A's driver phase spans 21 degrees against 15, ss_cold lags 18.9 degrees against 10,
+       and the 10.6 MHz high-pass is 3.8 times from 40 MHz.
+     - minor
+     - Move the corner to 8 MHz or below.
+     - Recorded as departures: the loop phase row (20 degrees) is met, which is what the rules
+       serve; the driver spans 18 degrees over corners and supplies.
+
+The reviewer found sound: the switch resistances in range B, the input devices' DC margins, the
+limiter's depth, the NMOS cascode stack at 1.08 V, the ff corners' residual margin with the smaller
+offset, and the output pair's gain formula. It did not check extraction, the CMFB, noise, the TIA
+rows, mismatch or the oscillator transients.
