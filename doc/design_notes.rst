@@ -1068,3 +1068,16 @@ rppd (xr_tail_out) went from 840 to 800 ohm, which raises the drive by 5% at eve
 16.02 mV in A and 12.93 to 16.09 mV in B (oscillator benches, extracted core). The swing margin at
 ff_hot fell from 10.4 to 8.3 mV in range A. The windows stay as they were, centred on the third
 cut's tt drive.
+
+Model driver for the four-stage driver
+--------------------------------------
+
+With the four-stage driver the model bench's driver fit missed by 35 to 44% rms in range A and its
+limit fit by 11 to 14% (model bench, extracted core, first full run). The model gave range A four
+coupling high-passes at one corner, while the driver now has one at 10.6 MHz at its input and four
+near 0.5 MHz behind it. Range A's first high-pass now has a corner of its own, fi_a, and the fit
+finds 8.1 to 12.3 MHz for it over the corners. The driver fit is then within 2.1 to 4.3% and the
+limit within 1.7 to 2.3% at the five corners, and model_bandwidth stays at 0.97 to 2.32%
+(``signoff sim signoff/esscat.toml model --samples 0``). Range B's form was left as it was
+(2.5% at tt). The model records of range B still stop at ss_cold and ff_cold, where the settled
+amplitude does not converge (listed).

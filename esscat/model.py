@@ -137,18 +137,19 @@ def input_pole(freq, rin, capacitance=ELECTRODE_F):
     return 1 / (1 + 2j * np.pi * np.asarray(freq, dtype=float) * rin * capacitance)
 
 
-def driver_response(freq, gd, fl, fh, fx, rdrv, fsw=None, shelf=None, load=DRIVE_LOAD_F):
+def driver_response(freq, gd, fl, fh, fx, rdrv, fsw=None, shelf=None, load=DRIVE_LOAD_F, fi=None):
     """Drive pin over the differential input, as the model's driver gives it.
 
-    Range A has four coupling high-passes at fl. Range B, given fsw and shelf, keeps two of them
-    and has two switched gates s F / (s + wl F), F = (shelf + s/wsw) / (1 + s/wsw). Then come
-    the pole pair at fh, the extra pole at fx and the output pole of rdrv with load.
+    Range A has an input coupling high-pass at fi (at fl when fi is not given) and three more at
+    fl. Range B, given fsw and shelf, has two at fl and two switched gates s F / (s + wl F),
+    F = (shelf + s/wsw) / (1 + s/wsw). Then come the pole pair at fh, the extra pole at fx and
+    the output pole of rdrv with load.
     """
     s = 2j * np.pi * np.asarray(freq, dtype=float)
     wl = 2 * np.pi * fl
     coupling = s / (s + wl)
     if fsw is None:
-        highpass = coupling ** 4
+        highpass = coupling ** 3 * s / (s + 2 * np.pi * (fl if fi is None else fi))
     else:
         shunt = (shelf + s / (2 * np.pi * fsw)) / (1 + s / (2 * np.pi * fsw))
         highpass = coupling ** 2 * (s * shunt / (s + wl * shunt)) ** 2
@@ -298,7 +299,7 @@ def fit_driver(freq, gain, rdrv, switched=False, load=DRIVE_LOAD_F):
     sign = _sign(gain[peak], what)
     size = float(np.abs(gain[peak]))
     low, high = _corners(freq, gain)
-    names = ["gd", "fl", "fh", "fx"] + (["fsw", "shelf"] if switched else [])
+    names = ["gd", "fl", "fh", "fx"] + (["fsw", "shelf"] if switched else ["fi"])
 
     def unpack(p):
         params = {name: float(value) for name, value in zip(names, np.exp(p))}
@@ -310,15 +311,15 @@ def fit_driver(freq, gain, rdrv, switched=False, load=DRIVE_LOAD_F):
 
     # bounds and starts against the -3 dB corners
     lower = {"gd": size / 20, "fl": 1e-3 * low, "fh": 0.1 * high, "fx": 0.3 * high,
-             "fsw": 0.05 * low, "shelf": 1e-3}
+             "fsw": 0.05 * low, "shelf": 1e-3, "fi": 1e-3 * low}
     upper = {"gd": 20 * size, "fl": 2 * low, "fh": 100 * high, "fx": 1000 * high,
-             "fsw": 20 * low, "shelf": 1.0}
+             "fsw": 20 * low, "shelf": 1.0, "fi": 3 * low}
     guesses = {"gd": [1.2 * size], "fh": [high, 2 * high],
                "fx": [0.5 * high, 3 * high, 10 * high]}
     if switched:
         guesses.update(fl=[0.05 * low, 0.2 * low], fsw=[0.7 * low, 2 * low], shelf=[0.2, 0.5])
     else:
-        guesses.update(fl=[0.3 * low, 0.6 * low])
+        guesses.update(fl=[0.05 * low, 0.3 * low], fi=[0.3 * low, low])
     starts = [np.log(start) for start in itertools.product(*(guesses[name] for name in names))]
     best = _solve(residual, starts, np.log([lower[name] for name in names]),
                   np.log([upper[name] for name in names]), what)
@@ -574,7 +575,8 @@ def fit_parameters(tia, driver):
     for key in ("gd", "fl"):
         for name in RANGES:
             parameters[f"{key}_{name}"] = drive_fits[name][key]
-    parameters.update(fsw_b=drive_fits["b"]["fsw"], shelf_b=drive_fits["b"]["shelf"])
+    parameters.update(fi_a=drive_fits["a"]["fi"], fsw_b=drive_fits["b"]["fsw"],
+                      shelf_b=drive_fits["b"]["shelf"])
     for key in ("fh", "fx"):
         for name in RANGES:
             parameters[f"{key}_{name}"] = drive_fits[name][key]
@@ -643,6 +645,7 @@ def main():
     for key in ("fl", "fh", "fx"):
         for name in RANGES:
             _emit(f"{key}_{name}_mhz", parameters[f"{key}_{name}"] / 1e6)
+    _emit("fi_a_mhz", parameters["fi_a"] / 1e6)
     _emit("fsw_b_mhz", parameters["fsw_b"] / 1e6)
     _emit("shelf_b", parameters["shelf_b"])
     for name, value in errors.items():

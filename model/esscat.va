@@ -43,6 +43,7 @@ module esscat_model(sense, drive, outp, outn, range_pin, vdd, vss);
     parameter real gd_a = 1.5 from (-inf:inf);          // in-band gain, differential TIA output to drive
     parameter real gd_b = 1.5 from (-inf:inf);
     parameter real fl_a = 1.7e6 from (0:inf);           // coupling corner, one a stage
+    parameter real fi_a = 1.7e6 from (0:inf);           // input coupling corner, range A
     parameter real fl_b = 1.5e6 from (0:inf);
     parameter real fsw_b = 17e6 from (0:inf);           // switched gate corner, range B
     parameter real shelf_b = 0.3 from (0:1];            // switched gate gain well below fsw_b
@@ -104,8 +105,9 @@ module esscat_model(sense, drive, outp, outn, range_pin, vdd, vss);
         I(outn, vss) <+ (V(outn, vss) - vocm + 0.5 * vod) / rout;
 
         // DRIVER BAND-PASS, RANGE A
-        // (s / (s + wl))^4 / (1 + s / wh)^2 / (1 + s / wx), one coupling high-pass a stage
-        I(drv_hp1_a) <+ V(drv_hp1_a) + (ddt(V(drv_hp1_a)) - ddt(V(outp, outn))) / (`M_TWO_PI * fl_a);
+        // s / (s + wi) (s / (s + wl))^3 / (1 + s / wh)^2 / (1 + s / wx): the input's own coupling
+        // corner, then one a stage
+        I(drv_hp1_a) <+ V(drv_hp1_a) + (ddt(V(drv_hp1_a)) - ddt(V(outp, outn))) / (`M_TWO_PI * fi_a);
         I(drv_hp2_a) <+ V(drv_hp2_a) + (ddt(V(drv_hp2_a)) - ddt(V(drv_hp1_a))) / (`M_TWO_PI * fl_a);
         I(drv_hp3_a) <+ V(drv_hp3_a) + (ddt(V(drv_hp3_a)) - ddt(V(drv_hp2_a))) / (`M_TWO_PI * fl_a);
         I(drv_hp4_a) <+ V(drv_hp4_a) + (ddt(V(drv_hp4_a)) - ddt(V(drv_hp3_a))) / (`M_TWO_PI * fl_a);

@@ -107,7 +107,7 @@ def test_tia_fit_refuses_garbled_data():
 
 DRIVE_FREQ = np.logspace(5, math.log10(3e9), 451)
 DRIVE_TRUTH = {  # fitted at tt
-    "a": {"gd": 4.67, "fl": 1.68e6, "fh": 165e6, "fx": 1.61e9},
+    "a": {"gd": 3.77, "fl": 0.64e6, "fi": 10.0e6, "fh": 144e6, "fx": 832e6},
     "b": {"gd": 1.96, "fl": 1.51e6, "fsw": 17.4e6, "shelf": 0.294, "fh": 150e6, "fx": 705e6},
 }
 

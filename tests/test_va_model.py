@@ -58,14 +58,15 @@ def tia_response(card, name, freq):
 
 def driver_response(card, name, freq):
     """gd behind the coupling high-passes, the pole pair and the extra pole, open-circuit drive
-    pin loaded by the model's own dummy electrode through rdrv. Range A has four coupling
-    high-passes, range B two and two switched gates."""
+    pin loaded by the model's own dummy electrode through rdrv. Range A has the input's coupling
+    high-pass and three more, range B two and two switched gates."""
     s = 2j * np.pi * np.asarray(freq, dtype=float)
     wl = 2 * math.pi * card[f"fl_{name}"]
     wh = 2 * math.pi * card[f"fh_{name}"]
     wx = 2 * math.pi * card[f"fx_{name}"]
     if name == "a":
-        highpass = (s / (s + wl)) ** 4
+        wi = 2 * math.pi * card["fi_a"]
+        highpass = s / (s + wi) * (s / (s + wl)) ** 3
     else:
         wsw, shelf = 2 * math.pi * card["fsw_b"], card["shelf_b"]
         # the gate: coupling C into the bias resistor, with the shunt R and C switched in
