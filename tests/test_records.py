@@ -178,7 +178,8 @@ def critical_driver_gain(card, rng, start):
         lag = (s + 2 * np.pi * card[f"lag_zero_{name}"]) / (s + 2 * np.pi * card[f"lag_pole_{name}"])
         tia = card[f"z_{name}"] * lag / ((1 + s / wp) * second_order)
         # the driver ahead of its limiter, so without the output pole
-        switched = {"fsw": card["fsw_b"], "shelf": card["shelf_b"]} if name == "b" else {}
+        switched = ({"fsw": card["fsw_b"], "shelf": card["shelf_b"]} if name == "b"
+                    else {"fi": card["fi_a"]})
         driver = driver_response(freq, gain, card[f"fl_{name}"], card[f"fh_{name}"],
                                  card[f"fx_{name}"], 0.0, **switched)
         forward = driver * tia
