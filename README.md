@@ -12,7 +12,7 @@ The circuit is built in transistors (sg13_lv devices, rppd, rhigh and cap_cmim),
 (core_amp, follower and load with their MIM array) is drawn by `layout/tia_core.py`, passes the
 kit's DRC and LVS, and every row but those noted below runs on its capacitance-only extraction.
 Range A oscillates with its 1 kohm resonator at every corner, and range B with its 4 kohm
-resonator at every corner too, although its loop gain at ss_hot is short of the project's 1.6. The
+resonator at every corner too, each with a zero-phase loop gain of 1.6 or more. The
 Verilog-A model takes its parameters from the transistors at each corner (see below), and
 doc/datasheet.md gives the results. Every open item is listed in `signoff/pending`.
 
@@ -23,12 +23,12 @@ doc/datasheet.md gives the results. Every open item is listed in `signoff/pendin
  sense ---+----->| core_amp ---ap,an--(4 pF)--> follower --X--C1--> inp, inn         |
           |      |  (cascoded pair, R_L)         |  C2, C2B (range) to vss             |
     1 pF electrode                               +--> outp, outn --- load (R_D) ------+--> outp, outn
-          |      |  inn <-- C_dum 1.11 pF - drive|  cascoded X sinks <-- vctl         |
+          |      |  inn <-- C_dum 1.08 pF - drive|  cascoded X sinks <-- vctl         |
  drive <--+------+-------------------------------+-------------------------------------+
    ^                                                        |              ^
    |                                      outp, outn -> cmfb (current mode) -> vctl
-   +--- driver (three degenerated stages, limiting pair, range B high-pass) <- outp, outn
-        bias (constant gm, start-up) -> ibias_cmfb, ibias_drv, vicm, vocm
+   +--- driver (four degenerated stages, degenerated limiting pair, range B high-passes) <- outp, outn
+        bias (cascoded constant gm, start-up) -> ibias_cmfb, ibias_drv, vicm, vocm
 ```
 
 ## Pins
@@ -36,7 +36,7 @@ doc/datasheet.md gives the results. Every open item is listed in `signoff/pendin
 | pin | direction | function |
 |---|---|---|
 | sense | input | sense electrode, held at virtual ground |
-| drive | output | drive electrode, limited to 14.8 mV peak at 40 MHz at tt, 0.1 vdd over an rppd tail, and 11.6 to 16.6 mV over corners in both ranges (oscillator benches, extracted core) |
+| drive | output | drive electrode, limited to 14.5 mV (range A) and 14.9 mV (range B) peak at 40 MHz at tt by a tail of 0.1 vdd over rppd, and 12.8 to 16.1 mV over corners in both ranges (oscillator benches, extracted core) |
 | outp, outn | output | differential transimpedance output, common mode 0.7 vdd |
 | range | input | low: range A (66 dBohm); high: range B (78 dBohm, driver band-pass with lead at 40 MHz) |
 | vdd, vss | supply | 1.08 to 1.32 V |
@@ -97,12 +97,13 @@ doc/datasheet.md holds every row of the specification and of the project in thre
 the area of the drawn core, the model's parameters and its long records. Its tables are written
 by `doc/datasheet.py` from the runs that it names. In short, on the extracted core:
 
-- range A meets every row at every corner, including start-up on its 1 kohm resonator (78 to
-  150 cycles) and a drive within 15% of its tt value;
-- range B starts on the 4 kohm resonator at every corner (121 to 372 cycles), but its zero-phase
-  loop gain at ss_hot is 1.46 against 1.6 and its drive there 21% below tt, and it keeps its
-  residual feedthrough margin only for an electrode of 0.95 to 1.0 pF (`make review`, core
-  schematic);
+- range A meets every row at every corner, including start-up on its 1 kohm resonator (85 to
+  141 cycles), a drive within 15% of its tt value, a loop phase within 20 degrees and a driver gain
+  within 15% of tt at both supply ends;
+- range B starts on the 4 kohm resonator at every corner (138 to 249 cycles) with a zero-phase loop
+  gain of 1.74 or more and a drive within its window, but at ss and 1.32 V its capacitive loop keeps
+  only 22.5 degrees, its loop phase spans -21 to +47 degrees, and it keeps its residual
+  feedthrough margin only for an electrode near 1.0 pF (`make review`, core schematic);
 - every device keeps 40 mV of V_DS - V_DSsat at every corner, and the TIA stays saturated over a
   settled cycle in both ranges;
 - the Verilog-A model agrees with the transistors' bandwidth within 15% in both ranges at every
@@ -113,7 +114,7 @@ has an area of 107,996 um2.
 
 ## Behavioural model
 
-`model/esscat.va` is continuous-time Verilog-A, compiled by OpenVAF (`make model`) on every run
+`model/esscat.va` is continuous-time Verilog-A, compiled by OpenVAF whenever its source changes
 and loaded by every simulation through the `[spice]` key of signoff/esscat.toml. The `model`
 bench (`python3 -m esscat.model`, decks in `benches/model/`) takes its parameters at each corner
 from short runs of the transistors with the extracted core, writes them as one `.model` card in
@@ -143,7 +144,9 @@ sources change.
 0.1 pF steps at every corner in both ranges (stability_a and stability_b, residual feedthrough),
 then runs headroom and ac_a at every corner, five simulations at a time. Each run keeps its folder
 in `build/review`, and `build/review/summary.txt` collects the figure lines. `make crossings` runs
-each block's shortest bench at the crossings of the corners (benches/crossings.toml).
+each block's shortest bench at the crossings of the corners (benches/crossings.toml). `make study`
+runs the loop probe, the driver's stage outputs and the stepped electrode at both supply ends
+(doc/study.toml) and writes doc/driver_study.txt from them.
 
 `make model-records` fits the model at tt with the model bench (RECORDS_CORNER picks another
 corner, MODEL_PARAMS=FILE another card) and runs it on a 40 MHz, Q 10,000 resonator in both

@@ -129,8 +129,8 @@ It holds, for each range:
   resistance rin at sense, a white input-referred noise current and a limiter with a knee on
   the output swing, x / (1 + |x/vsw|^(2 knee))^(1/(2 knee)). The lag pair (w_z, w_l) follows the rise of Z below a few MHz;
 - the driver as a band-pass of its own and a gain gd into a tanh limit of vlim, driven through
-  rdrv, so the electrode load sets its output pole. The band-pass has the four coupling
-  high-passes at fl_a in range A. In range B it has two at fl_b and the two switched gates, each
+  rdrv, so the electrode load sets its output pole. The band-pass has the input's coupling
+  high-pass at fi_a and three more at fl_a in range A. In range B it has two at fl_b and the two switched gates, each
   s F/(s + w_l F) with F = (shelf_b + s/w_sw)/(1 + s/w_sw). Each range then has a pole pair (fh)
   and an extra real pole (fx);
 - the supply current idd and the range pin, which selects range B above vdd/2.
@@ -140,8 +140,8 @@ The model bench takes every parameter from short benches on the transistors at t
 the TIA fixture, its noise from .noise, its swing and the driver's limit from short transient
 sweeps at 40 MHz, and the driver's response from .ac of the driver with the 2 pF electrode load,
 where its gain is within 20 dB of its peak. The driver's response follows the transistors within
-1% rms there and its limit within 1.6% at tt and ss_hot (model bench, extracted core, design
-notes). The bench then runs the model in the same fixture and prints its bandwidth error against the
+2.1 to 4.3% rms there and its limit within 1.7 to 2.3% at the five corners (model bench,
+extracted core). The bench then runs the model in the same fixture and prints its bandwidth error against the
 transistors, the larger of the two ranges, for the model_bandwidth row. The model has no flicker
 noise. The TIA's limiter follows the transistors' clip within 0.5 points of compression up to 200 uA in
 range A at tt and ss_hot (model bench, extracted core, design notes). The records run at a fixed
@@ -210,22 +210,26 @@ Both ranges oscillate on the model with the parameters of tt. Range A starts in 
 range B in 10,674 on the Q-10,000 resonator, and the estimate gives about -129 and -127 dBc/Hz at
 10 kHz, within 2.6 and 3.2 dB of Leeson's formula (model, `make model-records`).
 
-The same records at the other corners (`make model-records RECORDS_CORNER=...`, each on the model
-bench's card of that corner, run once outside CI) give the oscillation frequency against series
+The same records at the other corners and at both supply ends at tt (`make model-records
+RECORDS_CORNER=... RECORDS_VDD=...`, each on the model bench's card of that corner and supply, run
+once outside CI with the driver of this revision) give the oscillation frequency against series
 resonance, which is the pull of the sustaining circuit on a Q-10,000 resonator. The slow corners
-are at 1.08 V and the fast ones at 1.32 V, so the two ends of the supply are covered by them.
+are at 1.08 V and the fast ones at 1.32 V.
 
 | corner | range A frequency | range A start-up | range B frequency | range B start-up |
 |---|---|---|---|---|
-| tt, 1.2 V | -43.8 ppm | 7,392 cycles | +9.1 ppm | 10,674 cycles |
-| ss_cold, 1.08 V | -66.9 ppm | 8,192 cycles | -7.8 ppm | 10,511 cycles |
-| ss_hot, 1.08 V | -56.3 ppm | 8,680 cycles | -5.9 ppm | 12,104 cycles |
-| ff_cold, 1.32 V | -32.0 ppm | 6,821 cycles | +24.7 ppm | 10,951 cycles |
-| ff_hot, 1.32 V | -21.7 ppm | 7,004 cycles | no result | no result |
+| tt, 1.2 V | -39.8 ppm | 8,027 cycles | +12.2 ppm | 11,311 cycles |
+| tt, 1.08 V | -42.3 ppm | 8,509 cycles | +9.7 ppm | 12,341 cycles |
+| tt, 1.32 V | -37.7 ppm | 7,731 cycles | +14.4 ppm | 10,776 cycles |
+| ss_cold, 1.08 V | -59.7 ppm | 9,014 cycles | no result | no result |
+| ss_hot, 1.08 V | -58.6 ppm | 8,580 cycles | -7.5 ppm | 9,822 cycles |
+| ff_cold, 1.32 V | -25.4 ppm | 7,547 cycles | no result | no result |
+| ff_hot, 1.32 V | -21.6 ppm | 7,802 cycles | +35.7 ppm | 53,034 cycles |
 
-At ff_hot the range B run stopped, because its settled amplitude did not converge, and the model
-bench's range B driver fit there is degenerate (a high-pass of 0.036 MHz and a pole pair at
-1,480 MHz). This is listed as open (model_records).
+The supply pushes the frequency by +19.0 ppm/V in range A and +19.6 ppm/V in range B at tt, from
+the two supply ends. At ss_cold and ff_cold the range B run stopped, because its settled amplitude
+did not converge (the records' extrapolation found steps that do not shrink); this is listed as
+open (model_records).
 
 ## Supply and area
 
@@ -255,31 +259,53 @@ alone.
 
 ## Electrode tolerance
 
-C_dum and its cancellation offset (1.11 pF at typical MIM) cancel the feedthrough of a 1 pF
-electrode exactly at the thin MIM corner and over-cancel it elsewhere. With the electrode stepped
-from 0.8 to 1.2 pF (`make review`, stability_a and stability_b on the core schematic), the residual feedthrough loop keeps 6 dB of gain
-margin and the capacitive loop 45 degrees at tt and ff_cold for these electrodes:
+C_dum and its cancellation offset (1.08 pF at typical MIM) cancel the feedthrough of a 1 pF
+electrode to within 3% at the thin MIM corner and over-cancel it elsewhere. With the electrode
+stepped from 0.8 to 1.2 pF at every corner (`make review`, stability_a and stability_b on the core
+schematic, nominal supply of each corner), the residual feedthrough loop's gain margin and the
+capacitive loop's phase margin are:
 
-| range | electrode |
-|---|---|
-| A | 0.8 to 1.1 pF |
-| B | 0.95 to 1.0 pF |
+| range | corner | 0.8 pF | 0.9 pF | 1.0 pF | 1.1 pF | 1.2 pF |
+|---|---|---|---|---|---|---|
+| A | tt | 10.3 dB, 68 deg | 14.2 dB, 81 deg | 18.7 dB, 90 deg | 20.7 dB, 93 deg | 11.6 dB, 101 deg |
+| A | ss_cold | 10.1 dB, 65 deg | 12.7 dB, 76 deg | 15.3 dB, 86 deg | 17.8 dB, 93 deg | 19.9 dB, 96 deg |
+| A | ss_hot | 8.4 dB, 56 deg | 11.4 dB, 70 deg | 15.5 dB, 85 deg | 19.7 dB, 101 deg | 22.3 dB, 117 deg |
+| A | ff_cold | 12.5 dB, 77 deg | 18.0 dB, 81 deg | 19.1 dB, 80 deg | 8.7 dB, 98 deg | 3.8 dB, 111 deg |
+| A | ff_hot | 11.7 dB, 75 deg | 18.6 dB, 90 deg | 22.4 dB, 94 deg | 9.6 dB, 104 deg | 4.7 dB, 116 deg |
+| B | tt | 1.5 dB, 87 deg | 5.3 dB, 35 deg | 9.7 dB, 69 deg | 12.3 dB, 103 deg | 2.5 dB, 47 deg |
+| B | ss_cold | 1.7 dB, 84 deg | 4.5 dB, 27 deg | 7.4 dB, 48 deg | 10.1 dB, 78 deg | 12.3 dB, 105 deg |
+| B | ss_hot | 2.3 dB, 101 deg | 5.1 dB, 103 deg | 8.4 dB, 107 deg | 12.2 dB, 101 deg | 14.9 dB, 116 deg |
+| B | ff_cold | 1.5 dB, 11 deg | 7.1 dB, 47 deg | 9.7 dB, 97 deg | unstable | unstable |
+| B | ff_hot | 3.3 dB, 27 deg | 9.4 dB, 67 deg | 13.5 dB, 105 deg | 0.8 dB, 18 deg | unstable |
 
-The other corners were not stepped. The range B window is an open item (electrode_tolerance_b).
+Range A keeps 6 dB and 45 degrees from 0.8 to 1.1 pF at every corner, which the rows
+pm_loop_a_electrode and gm_feedthrough_a_electrode hold at 0.9 and 1.1 pF. Range B keeps them at
+every corner only at 1.0 pF of these steps: below it the over-cancelled residual crosses zero phase
+with gain left at the slow corners, above it the fast corners under-cancel. Range B's electrode
+range is an open item (electrode_tolerance_b); the feedthrough-cancellation trim is the plan's
+remedy.
 
 ## Open items
 
 The rows that are unmet are listed in signoff/pending with their best figures and reasons. In
 short, from the extracted run at the five corners unless said otherwise:
 
-- Range B sustains its 4 kohm resonator at every corner (121 to 372 cycles), but its zero-phase
-  loop gain at ss_hot is 1.46 against 1.6 (loop_gain_b), and its drive there is 11.64 mV, 21% below
-  tt (drive_window_b). More range B gain costs pm_loop_b at ss_cold, because C_dum and its offset
-  over-cancel by 22% at the slow corners. The design notes record the four driver attempts.
-- Range B tolerates an electrode of only 0.95 to 1.0 pF (electrode_tolerance_b, above).
-- At the crossings (`make crossings`, not run in CI), range B with wcs passives at 1.32 V has
-  pm_loop_b down to 10.9 degrees (crossing_stability_b), the follower sink cascode keeps 17.1 mV at
-  ss transistors with bcs passives, 1.08 V, 125 C (crossing_headroom), range B at that crossing has
-  a loop gain of 1.04 (crossing_oscillator_b), and z_b falls to 75.5 dBohm there (crossing_z_b).
+- Range B's capacitive loop keeps only 22.5 degrees of phase margin and 3.3 dB of residual margin
+  at ss, -40 C, 1.32 V (35.6 degrees and 5.0 dB at 125 C), against 45 degrees and 6 dB
+  (pm_loop_b_high_supply, gm_feedthrough_b_high_supply, core schematic). The driver's gain now
+  moves by 8 to 15% over the supply, but the TIA's gain above 40 MHz still follows it, because the
+  core pair's current is (vdd - vicm)/R_V.
+- Range B's loop phase at 40 MHz runs from -21.3 to +46.9 degrees against plus or minus 20
+  (loop_phase_b): its in-band high-passes lead most at the fast corners.
+- At ff_hot and 1.08 V range B's zero-phase loop gain is 1.46 and its drive 11.81 mV
+  (loop_gain_b_low_supply, drive_window_b_low_supply); it still starts (374.6 cycles).
+- Range B tolerates an electrode of only about 1.0 pF at every corner (electrode_tolerance_b,
+  above).
+- At the crossings (`make crossings`, not run in CI), range B with wcs passives keeps 22.4 degrees
+  at ff, -40 C, 1.32 V (crossing_stability_b), the follower cascode and the CMFB tail keep 16.7 and
+  17.6 mV at ss transistors with bcs passives, 1.08 V, 125 C (crossing_headroom), range B there
+  starts in 391 cycles at a loop gain of 1.44 (crossing_oscillator_b), and z_b falls to 75.5 dBohm
+  there (crossing_z_b).
+- The model records stop for range B at ss_cold and ff_cold (model_records, above).
 - The model's dummy electrode (cdum) stays at 1 pF and does not follow the MIM corner, so
   the model does not show the residual feedthrough's spread over corners.
