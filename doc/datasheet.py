@@ -34,6 +34,9 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 # devices inside it, so they have no extracted view.
 SCHEMATIC_CORE = {"stability_a", "stability_b", "headroom", "noise_a_schematic", "swing_a", "swing_b"}
 
+# These benches hold the driver alone, which is a schematic, and no core.
+DRIVER_ALONE = {"driver_a", "driver_b"}
+
 # rows that the model bench also measures on the model, by its printed name
 MODEL_FIGURES = {
     "z_a": "z_a_dbohm", "z_b": "z_b_dbohm", "bw_a": "bw_a_mhz", "bw_b": "bw_b_mhz",
@@ -144,9 +147,9 @@ def table(extracted, schematic):
         if bench == "model":
             schematic_cell, extracted_cell = "model row", "model row"
             model_cell = cell(extracted_values.get(name), row) or "no value"
-        elif bench in SCHEMATIC_CORE:
+        elif bench in SCHEMATIC_CORE | DRIVER_ALONE:
             schematic_cell = cell(extracted_values.get(name), row) or "no value"
-            extracted_cell = "schematic core only"
+            extracted_cell = "driver alone" if bench in DRIVER_ALONE else "schematic core only"
             model_cell = ""
         else:
             schematic_cell = cell(schematic_values.get(name), row)
@@ -190,7 +193,8 @@ def summary(extracted):
         else:
             worst_cell = "no value"
         view = ("model" if bench == "model" else
-                "schematic core" if bench in SCHEMATIC_CORE else "extracted core")
+                "schematic core" if bench in SCHEMATIC_CORE else
+                "driver alone, schematic" if bench in DRIVER_ALONE else "extracted core")
         lines.append(f"| {name} | {limit_text(row)} | {worst_cell} "
                      f"| {status_text(row, status.get(name))} | {view} |")
     return "\n".join(lines)

@@ -1018,7 +1018,8 @@ not committed) and the stability benches on the core schematic.
    driver_b rows), and range A's loop phase within 20 degrees.
 #. Range B was then balanced between its slow corners' pm_loop_b and its fast corners' loop gain.
    Weaker stage-3 high-pass (8 kohm, was 5.5 kohm) and a weaker gain shunt (2.0 kohm, was 1.6 kohm)
-   give 48.0 degrees at ss_cold and a zero-phase loop gain of 1.73 at ss_hot and ff_hot. A switched
+   give 47.7 to 48.0 degrees at ss_cold (CI and scratch runs) and a zero-phase loop gain of 1.74
+   at ss_hot and ff_hot. A switched
    150 fF low-pass at the second stage's outputs cut the driver's gain at 400 MHz by half but cost
    pm_loop_b at ss_cold more than it saved (44.5 degrees with the gain raised to keep start-up), and
    was dropped.
@@ -1040,8 +1041,8 @@ square) keeps the fast corners' residual margin and gives the slow corners 6 deg
 loop gain at ss_hot rose from 1.51 to 1.61 with it (oscillator probe, extracted core). The range A
 rows with the electrode at 0.9 and 1.1 pF keep 8.2 dB or more (stability_a, ff_cold at 1.1 pF).
 
-The crossing that opened this work is not closed. At ss_cold, 1.32 V range B keeps 22.5 degrees and
-3.3 dB, and at ss_hot 35.6 degrees and 5.0 dB, where the third revision kept 11.6 and 31.4 degrees.
+The crossing that opened this work is not closed. At ss_cold, 1.32 V range B keeps 22.4 degrees and
+3.2 dB, and at ss_hot 35.4 degrees and 4.9 dB (.ci/run), where the third revision kept 11.6 and 31.4 degrees.
 The driver now gains only 8 to 15% over supply there, but the capacitive loop's differential return
 ratio at 100 MHz still rises from 2.5 to 4.5 between 1.08 and 1.32 V: the core pair's current is
 (vdd - vicm)/R_V, so its A0 and the TIA's gain above 40 MHz follow the supply, and the
@@ -1081,3 +1082,13 @@ limit within 1.7 to 2.3% at the five corners, and model_bandwidth stays at 0.97 
 (``signoff sim signoff/esscat.toml model --samples 0``). Range B's form was left as it was
 (2.5% at tt). The model records of range B still stop at ss_cold and ff_cold, where the settled
 amplitude does not converge (listed).
+
+Run time of the checks
+----------------------
+
+The new rows add a driver bench at ten supply points a range, twelve stability runs at the supply
+crossings and the electrode steps, and one more extracted range B oscillator run (ff_hot, 1.08 V).
+A first local ``signoff run signoff/esscat.toml`` took 29 minutes for its rows, with eight
+extracted oscillator runs sharing the cores. ``.ci/run`` on a clean clone with an empty HOME then
+took 24 minutes 10 seconds on 8 cores, the rows 21 minutes of it, close to the plan's 25 minutes.
+The extracted oscillator runs and their mismatch samples set that time.

@@ -634,7 +634,7 @@ supply"). Figures are from ``signoff run signoff/esscat.toml`` on this cut unles
      - The driver gain now holds the window at both supply ends (driver_gain_a 3.02 to 3.85 about
        3.37 at tt, driver_gain_b 1.49 to 1.92 about 1.74). The bias cell's current, which rose by
        12 to 18% with the supply, now moves by 1.5 to 2.5%. The crossing is not closed:
-       pm_loop_b_high_supply 22.5 degrees and gm_feedthrough_b_high_supply 3.3 dB at ss_cold,
+       pm_loop_b_high_supply 22.4 degrees and gm_feedthrough_b_high_supply 3.2 dB at ss_cold,
        because the core's A0 follows (vdd - vicm) and the TIA's gain above 40 MHz with it. Listed.
    * - E2
      - Zero-phase loop gain 2.30 to 7.57 (A) and 1.46 to 3.21 (B); loop phase -24 to +15 (A) and
@@ -762,7 +762,7 @@ nine cases. Each has what the circuit as built gives.
      - At ss_cold, 1.32 V range B keeps 3.3 dB; a flat driver alone gives 5.1 to 5.8 dB.
      - serious
      - The trim, or a steeper range B roll-off above 100 MHz.
-     - Confirmed: 3.3 dB and 22.5 degrees with the supply-flat driver. A switched 150 fF low-pass
+     - Confirmed: 3.2 dB and 22.4 degrees with the supply-flat driver. A switched 150 fF low-pass
        in range B was tried and cost more pm_loop_b at 1.08 V than it gave (design notes). Listed.
    * - G3
      - The mixed rppd and rhigh degeneration follows the resistor corner where transistors do not:

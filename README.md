@@ -49,47 +49,67 @@ which netlist the row's bench ran on; the core is drawn, the other blocks are sc
 <!-- results summary: written by doc/datasheet.py, do not edit by hand -->
 | row | limit | worst corner | status | view |
 |---|---|---|---|---|
-| z_a | ≥ 64 and ≤ 68 dBohm | 65.39 (ff_hot) | met | extracted core |
-| z_a_mismatch | ≥ 64 and ≤ 68 dBohm | 66.39 (tt sample 3) | met | extracted core |
-| z_b | ≥ 76 and ≤ 80 dBohm | 77.03 (ff_hot) | met | extracted core |
-| z_b_mismatch | ≥ 76 and ≤ 80 dBohm | 77.55 (tt sample 8) | met | extracted core |
-| bw_a | ≥ 400 MHz | 405.5 (ss_hot) | met | extracted core |
-| bw_b | ≥ 120 MHz | 134.6 (ss_hot) | met | extracted core |
-| phase_a | ≤ 12 deg | 3.243 (ss_cold) | met | extracted core |
-| noise_a | ≤ 6 pA/rtHz | 4.219 (ff_hot) | met | extracted core |
-| noise_a_schematic | ≤ 6 pA/rtHz | 4.329 (ff_hot) | met | schematic core |
-| pm_loop_a | ≥ 45 deg | 72.39 (ss_cold) | met | schematic core |
-| pm_loop_b | ≥ 45 deg | 47.99 (ss_cold) | met | schematic core |
-| pm_cm_a | ≥ 45 deg | 73.08 (ff_cold) | met | schematic core |
-| pm_cm_b | ≥ 45 deg | 65.94 (ff_cold) | met | schematic core |
-| startup | ≤ 400 cycles | 150.3 (ss_hot) | met | extracted core |
-| oscillation | ≥ 10 mV | 12.79 (ss_hot) | met | extracted core |
-| oscillation_tt | ≥ -5000 and ≤ 5000 ppm | -279.8 (tt) | met | extracted core |
-| power | ≤ 10 mW | 5.093 (tt) | met | extracted core |
-| bias_startup | ≤ 10 us | 0 (tt) | met | extracted core |
-| model_bandwidth | ≤ 15 % | 2.694 (ss_hot) | met | model |
-| bias_conducting | ≤ 5 % | 0.1663 (ss_cold) | met | extracted core |
-| bias_reference | ≥ 16 uA | 32.9 (ss_cold) | met | extracted core |
-| startup_b | ≤ 400 cycles | 371.6 (ss_hot) | met | extracted core |
-| oscillation_b | ≥ 10 mV | 11.64 (ss_hot) | met | extracted core |
-| oscillation_b_tt | ≥ -5000 and ≤ 5000 ppm | 1725 (tt) | met | extracted core |
-| loop_gain_a | ≥ 1.6  | 2.296 (ss_hot) | met | extracted core |
-| loop_gain_b | ≥ 1.6  | 1.46 (ss_hot) | unmet, open | extracted core |
-| drive_window_a | ≥ 12.55 and ≤ 16.97 mV | 12.79 (ss_hot) | met | extracted core |
-| drive_window_b | ≥ 12.59 and ≤ 17.03 mV | 11.64 (ss_hot) | unmet, open | extracted core |
-| swing_a | ≥ 0 mV | 5.507 (ff_hot) | met | schematic core |
-| swing_b | ≥ 0 mV | 19.39 (ff_hot) | met | schematic core |
-| startup_mismatch | ≤ 400 cycles | 111.2 (tt sample 4) | met | extracted core |
-| startup_b_mismatch | ≤ 400 cycles | 163.7 (tt sample 4) | met | extracted core |
-| bw_b_mismatch | ≥ 120 MHz | 129.3 (ss_hot sample 6) | met | extracted core |
-| gm_feedthrough_a | ≥ 6 dB | 13.34 (ss_cold) | met | schematic core |
-| gm_feedthrough_b | ≥ 6 dB | 9.943 (ss_cold) | met | schematic core |
-| headroom | ≥ 0 mV | 43.88 (ss_hot) | met | schematic core |
-| headroom_margin | ≥ 40 mV | 43.88 (ss_hot) | met | schematic core |
-| headroom_low_supply | ≥ 40 mV | 51.28 (ff_hot vdd=1.08) | met | schematic core |
-| z_a_low_supply | ≥ 64 and ≤ 68 dBohm | 64.59 (ff_hot vdd=1.08) | met | extracted core |
-| headroom_mismatch | ≥ 0 mV | 23.14 (ss_hot sample 10) | met | schematic core |
-| model_bw_b | ≥ 120 MHz | 131 (ss_hot) | met | model |
+| z_a | ≥ 64 and ≤ 68 dBohm | 65.37 (ff_hot) | met | extracted core |
+| z_a_mismatch | ≥ 64 and ≤ 68 dBohm | 65.85 (tt sample 8) | met | extracted core |
+| z_b | ≥ 76 and ≤ 80 dBohm | 77.04 (ff_hot) | met | extracted core |
+| z_b_mismatch | ≥ 76 and ≤ 80 dBohm | 77.6 (tt sample 8) | met | extracted core |
+| bw_a | ≥ 400 MHz | 405.8 (ss_hot) | met | extracted core |
+| bw_b | ≥ 120 MHz | 131.2 (ss_hot) | met | extracted core |
+| phase_a | ≤ 12 deg | 2.822 (ss_cold) | met | extracted core |
+| noise_a | ≤ 6 pA/rtHz | 4.222 (ff_hot) | met | extracted core |
+| noise_a_schematic | ≤ 6 pA/rtHz | 4.332 (ff_hot) | met | schematic core |
+| pm_loop_a | ≥ 45 deg | 80.2 (ff_cold) | met | schematic core |
+| pm_loop_b | ≥ 45 deg | 47.73 (ss_cold) | met | schematic core |
+| pm_cm_a | ≥ 45 deg | 75.55 (ff_cold) | met | schematic core |
+| pm_cm_b | ≥ 45 deg | 67.72 (ff_cold) | met | schematic core |
+| startup | ≤ 400 cycles | 141.4 (ss_cold) | met | extracted core |
+| oscillation | ≥ 10 mV | 12.83 (ss_cold) | met | extracted core |
+| oscillation_tt | ≥ -5000 and ≤ 5000 ppm | 176.2 (tt) | met | extracted core |
+| power | ≤ 10 mW | 5.45 (tt) | met | extracted core |
+| bias_startup | ≤ 10 us | 1.584 (ss_cold) | met | extracted core |
+| model_bandwidth | ≤ 15 % | 2.317 (ff_hot) | met | model |
+| bias_conducting | ≤ 5 % | 0.0277 (ff_cold) | met | extracted core |
+| bias_reference | ≥ 16 uA | 33.46 (ss_cold) | met | extracted core |
+| startup_b | ≤ 400 cycles | 249 (ff_hot) | met | extracted core |
+| oscillation_b | ≥ 10 mV | 12.93 (ss_hot) | met | extracted core |
+| oscillation_b_tt | ≥ -5000 and ≤ 5000 ppm | 2092 (tt) | met | extracted core |
+| loop_gain_a | ≥ 1.6  | 2.399 (ss_cold) | met | extracted core |
+| loop_gain_b | ≥ 1.6  | 1.739 (ff_hot) | met | extracted core |
+| drive_window_a | ≥ 12.55 and ≤ 16.97 mV | 12.83 (ss_cold) | met | extracted core |
+| drive_window_b | ≥ 12.59 and ≤ 17.03 mV | 12.93 (ss_hot) | met | extracted core |
+| swing_a | ≥ 0 mV | 8.318 (ff_hot) | met | schematic core |
+| swing_b | ≥ 0 mV | 30.61 (ff_hot) | met | schematic core |
+| startup_mismatch | ≤ 400 cycles | 121.2 (tt sample 4) | met | extracted core |
+| startup_b_mismatch | ≤ 400 cycles | 181 (tt sample 4) | met | extracted core |
+| bw_b_mismatch | ≥ 120 MHz | 127.9 (ss_hot sample 4) | met | extracted core |
+| gm_feedthrough_a | ≥ 6 dB | 15.3 (ss_cold) | met | schematic core |
+| gm_feedthrough_b | ≥ 6 dB | 7.374 (ss_cold) | met | schematic core |
+| headroom | ≥ 0 mV | 43.66 (ss_hot) | met | schematic core |
+| headroom_margin | ≥ 40 mV | 43.66 (ss_hot) | met | schematic core |
+| headroom_low_supply | ≥ 40 mV | 48.38 (ff_hot vdd=1.08) | met | schematic core |
+| z_a_low_supply | ≥ 64 and ≤ 68 dBohm | 64.56 (ff_hot vdd=1.08) | met | extracted core |
+| headroom_mismatch | ≥ 0 mV | 21.34 (ss_hot sample 10) | met | schematic core |
+| model_bw_b | ≥ 120 MHz | 128.9 (ss_hot) | met | model |
+| driver_gain_a | ≥ 2.864 and ≤ 3.874  | 3.854 (ff_cold vdd=1.32) | met | driver alone, schematic |
+| driver_gain_b | ≥ 1.481 and ≤ 2.002  | 1.494 (ff_hot vdd=1.08) | met | driver alone, schematic |
+| loop_phase_a | ≥ -20 and ≤ 20 deg | -17.92 (ss_cold) | met | extracted core |
+| loop_phase_b | ≥ -20 and ≤ 20 deg | 46.91 (ff_hot) | unmet, open | extracted core |
+| pm_loop_a_electrode | ≥ 45 deg | 69.82 (ss_hot electrode=0.9p) | met | schematic core |
+| gm_feedthrough_a_electrode | ≥ 6 dB | 8.709 (ff_cold electrode=1.1p) | met | schematic core |
+| pm_loop_a_high_supply | ≥ 45 deg | 74.5 (ss_cold vdd=1.32) | met | schematic core |
+| pm_loop_a_low_supply | ≥ 45 deg | 95.07 (ff_cold vdd=1.08) | met | schematic core |
+| pm_cm_a_high_supply | ≥ 45 deg | 87.59 (ss_cold vdd=1.32) | met | schematic core |
+| pm_cm_a_low_supply | ≥ 45 deg | 79.21 (ff_cold vdd=1.08) | met | schematic core |
+| gm_feedthrough_a_high_supply | ≥ 6 dB | 12.85 (ss_cold vdd=1.32) | met | schematic core |
+| gm_feedthrough_a_low_supply | ≥ 6 dB | 20.76 (ff_cold vdd=1.08) | met | schematic core |
+| pm_loop_b_high_supply | ≥ 45 deg | 22.4 (ss_cold vdd=1.32) | unmet, open | schematic core |
+| pm_loop_b_low_supply | ≥ 45 deg | 98.92 (ff_cold vdd=1.08) | met | schematic core |
+| pm_cm_b_high_supply | ≥ 45 deg | 84.09 (ss_cold vdd=1.32) | met | schematic core |
+| pm_cm_b_low_supply | ≥ 45 deg | 70.8 (ff_cold vdd=1.08) | met | schematic core |
+| gm_feedthrough_b_high_supply | ≥ 6 dB | 3.241 (ss_cold vdd=1.32) | unmet, open | schematic core |
+| gm_feedthrough_b_low_supply | ≥ 6 dB | 12.23 (ff_cold vdd=1.08) | met | schematic core |
+| loop_gain_b_low_supply | ≥ 1.6  | 1.461 (ff_hot vdd=1.08) | unmet, open | extracted core |
+| drive_window_b_low_supply | ≥ 12.59 and ≤ 17.03 mV | 11.81 (ff_hot vdd=1.08) | unmet, open | extracted core |
 <!-- end of results summary -->
 
 doc/datasheet.md holds every row of the specification and of the project in three views
@@ -102,7 +122,7 @@ by `doc/datasheet.py` from the runs that it names. In short, on the extracted co
   within 15% of tt at both supply ends;
 - range B starts on the 4 kohm resonator at every corner (138 to 249 cycles) with a zero-phase loop
   gain of 1.74 or more and a drive within its window, but at ss and 1.32 V its capacitive loop keeps
-  only 22.5 degrees, its loop phase spans -21 to +47 degrees, and it keeps its residual
+  only 22.4 degrees, its loop phase spans -21 to +47 degrees, and it keeps its residual
   feedthrough margin only for an electrode near 1.0 pF (`make review`, core schematic);
 - every device keeps 40 mV of V_DS - V_DSsat at every corner, and the TIA stays saturated over a
   settled cycle in both ranges;
@@ -134,8 +154,8 @@ only when `requirements.txt` changes, and the core and the model are built again
 sources change.
 
 - `make oscillator` runs the whole circuit on the 40 MHz, Q 100, 1 kohm resonator at typical and
-  prints its figures (4 minutes 49 seconds measured on a fresh clone with the set-up, since the
-  run is one extracted core simulation).
+  prints its figures (5 minutes measured on 8 cores with the core and model already built, since
+  the run is one extracted core simulation).
 - `make test` draws the core, runs the measurement tests (pytest), then `signoff run` whole on
   `signoff/tia_core.toml` and `signoff/esscat.toml`, then prints `signoff/pending`. This is the
   command that CI runs.

@@ -64,59 +64,79 @@ rows gate nothing.
 <!-- results table: written by doc/datasheet.py, do not edit by hand -->
 | row | limit | schematic | extracted core | model | status |
 |---|---|---|---|---|---|
-| z_a | ≥ 64 and ≤ 68 dBohm | 65.81, worst 65.16 (ff_hot) | 66.02, worst 65.39 (ff_hot) | 66.03, worst 65.4 (ff_hot) | met |
-| z_a_mismatch | ≥ 64 and ≤ 68 dBohm | not run | 66.39 (tt sample 3, 12 samples) | not modelled | met |
-| z_b | ≥ 76 and ≤ 80 dBohm | 77.9, worst 77.21 (ff_hot) | 77.72, worst 77.03 (ff_hot) | 77.64, worst 76.95 (ff_hot) | met |
-| z_b_mismatch | ≥ 76 and ≤ 80 dBohm | not run | 77.55 (tt sample 8, 12 samples) | not modelled | met |
-| bw_a | ≥ 400 MHz | 622.5, worst 470.8 (ss_hot) | 536.3, worst 405.5 (ss_hot) | 536.8, worst 406.1 (ss_hot) | met |
-| bw_b | ≥ 120 MHz | 219.7, worst 139.7 (ss_hot) | 207.1, worst 134.6 (ss_hot) | 202, worst 131 (ss_hot) | met |
-| phase_a | ≤ 12 deg | 0.9095, worst 2.324 (ss_cold) | 1.807, worst 3.243 (ss_cold) | 1.826, worst 3.242 (ss_cold) | met |
-| noise_a | ≤ 6 pA/rtHz | 3.783, worst 4.329 (ff_hot) | 3.702, worst 4.219 (ff_hot) | 3.702, worst 4.219 (ff_hot) | met |
-| noise_a_schematic | ≤ 6 pA/rtHz | 3.783, worst 4.329 (ff_hot) | schematic core only | not modelled | met |
-| pm_loop_a | ≥ 45 deg | 80.25, worst 72.39 (ss_cold) | schematic core only | not modelled | met |
-| pm_loop_b | ≥ 45 deg | 62.55, worst 47.99 (ss_cold) | schematic core only | not modelled | met |
-| pm_cm_a | ≥ 45 deg | 86.14, worst 73.08 (ff_cold) | schematic core only | not modelled | met |
-| pm_cm_b | ≥ 45 deg | 80.48, worst 65.94 (ff_cold) | schematic core only | not modelled | met |
-| startup | ≤ 400 cycles | 97.25, worst 145.2 (ss_hot) | 97.52, worst 150.3 (ss_hot) | not modelled | met |
-| oscillation | ≥ 10 mV | 14.76, worst 12.84 (ss_hot) | 14.76, worst 12.79 (ss_hot) | not modelled | met |
-| oscillation_tt | ≥ -5000 and ≤ 5000 ppm | -22.96 (tt) | -279.8 (tt) | not modelled | met |
-| power | ≤ 10 mW | 5.093 (tt) | 5.093 (tt) | not modelled | met |
-| bias_startup | ≤ 10 us | 0, worst 0 (tt) | 0, worst 0 (tt) | not modelled | met |
-| model_bandwidth | ≤ 15 % | model row | model row | 2.464, worst 2.694 (ss_hot) | met |
-| noise_a_stretch | ≤ 4 pA/rtHz | 3.783, worst 4.329 (ff_hot) | 3.702, worst 4.219 (ff_hot) | 3.702, worst 4.219 (ff_hot) | stretch, gates nothing |
-| bw_a_stretch | ≥ 600 MHz | 622.5, worst 470.8 (ss_hot) | 536.3, worst 405.5 (ss_hot) | 536.8, worst 406.1 (ss_hot) | stretch, gates nothing |
-| bias_conducting | ≤ 5 % | 0.1609, worst 0.1663 (ss_cold) | 0.1609, worst 0.1663 (ss_cold) | not modelled | met |
-| bias_reference | ≥ 16 uA | 51.17, worst 32.9 (ss_cold) | 51.17, worst 32.9 (ss_cold) | not modelled | met |
-| startup_b | ≤ 400 cycles | 133, worst 317.6 (ss_hot) | 136.5, worst 371.6 (ss_hot) | not modelled | met |
-| oscillation_b | ≥ 10 mV | 14.85, worst 11.94 (ss_hot) | 14.81, worst 11.64 (ss_hot) | not modelled | met |
-| oscillation_b_tt | ≥ -5000 and ≤ 5000 ppm | 1940 (tt) | 1725 (tt) | not modelled | met |
-| loop_gain_a | ≥ 1.6  | 4.15, worst 2.401 (ss_hot) | 4.031, worst 2.296 (ss_hot) | not modelled | met |
-| loop_gain_b | ≥ 1.6  | 2.882, worst 1.551 (ss_hot) | 2.786, worst 1.46 (ss_hot) | not modelled | unmet, open |
-| drive_window_a | ≥ 12.55 and ≤ 16.97 mV | 14.76, worst 12.84 (ss_hot) | 14.76, worst 12.79 (ss_hot) | not modelled | met |
-| drive_window_b | ≥ 12.59 and ≤ 17.03 mV | 14.85, worst 11.94 (ss_hot) | 14.81, worst 11.64 (ss_hot) | not modelled | unmet, open |
-| swing_a | ≥ 0 mV | 73.53, worst 5.507 (ff_hot) | schematic core only | not modelled | met |
-| swing_b | ≥ 0 mV | 71.38, worst 19.39 (ff_hot) | schematic core only | not modelled | met |
-| startup_mismatch | ≤ 400 cycles | not run | 111.2 (tt sample 4, 6 samples) | not modelled | met |
-| startup_b_mismatch | ≤ 400 cycles | not run | 163.7 (tt sample 4, 6 samples) | not modelled | met |
-| bw_b_mismatch | ≥ 120 MHz | not run | 129.3 (ss_hot sample 6, 12 samples) | not modelled | met |
-| gm_feedthrough_a | ≥ 6 dB | 17, worst 13.34 (ss_cold) | schematic core only | not modelled | met |
-| gm_feedthrough_b | ≥ 6 dB | 13.41, worst 9.943 (ss_cold) | schematic core only | not modelled | met |
-| headroom | ≥ 0 mV | 85.01, worst 43.88 (ss_hot) | schematic core only | not modelled | met |
-| headroom_margin | ≥ 40 mV | 85.01, worst 43.88 (ss_hot) | schematic core only | not modelled | met |
-| headroom_low_supply | ≥ 40 mV | 51.28 (ff_hot vdd=1.08) | schematic core only | not modelled | met |
-| z_a_low_supply | ≥ 64 and ≤ 68 dBohm | 64.39 (ff_hot vdd=1.08) | 64.59 (ff_hot vdd=1.08) | not modelled | met |
-| headroom_mismatch | ≥ 0 mV | 23.14 (ss_hot sample 10, 24 samples) | schematic core only | not modelled | met |
-| model_bw_b | ≥ 120 MHz | model row | model row | 202, worst 131 (ss_hot) | met |
+| z_a | ≥ 64 and ≤ 68 dBohm | 65.74, worst 65.13 (ff_hot) | 65.96, worst 65.37 (ff_hot) | 65.92, worst 65.32 (ff_hot) | met |
+| z_a_mismatch | ≥ 64 and ≤ 68 dBohm | not run | 65.85 (tt sample 8, 12 samples) | not modelled | met |
+| z_b | ≥ 76 and ≤ 80 dBohm | 77.9, worst 77.22 (ff_hot) | 77.73, worst 77.04 (ff_hot) | 77.61, worst 76.93 (ff_hot) | met |
+| z_b_mismatch | ≥ 76 and ≤ 80 dBohm | not run | 77.6 (tt sample 8, 12 samples) | not modelled | met |
+| bw_a | ≥ 400 MHz | 621.6, worst 471 (ss_hot) | 535.6, worst 405.8 (ss_hot) | 537.6, worst 407 (ss_hot) | met |
+| bw_b | ≥ 120 MHz | 214.2, worst 135.8 (ss_hot) | 202.7, worst 131.2 (ss_hot) | 198.3, worst 128.9 (ss_hot) | met |
+| phase_a | ≤ 12 deg | 0.5671, worst 1.908 (ss_cold) | 1.462, worst 2.822 (ss_cold) | 1.75, worst 3.152 (ss_cold) | met |
+| noise_a | ≤ 6 pA/rtHz | 3.787, worst 4.332 (ff_hot) | 3.707, worst 4.222 (ff_hot) | 3.707, worst 4.222 (ff_hot) | met |
+| noise_a_schematic | ≤ 6 pA/rtHz | 3.787, worst 4.332 (ff_hot) | schematic core only | not modelled | met |
+| pm_loop_a | ≥ 45 deg | 90.26, worst 80.2 (ff_cold) | schematic core only | not modelled | met |
+| pm_loop_b | ≥ 45 deg | 69.43, worst 47.73 (ss_cold) | schematic core only | not modelled | met |
+| pm_cm_a | ≥ 45 deg | 87.27, worst 75.55 (ff_cold) | schematic core only | not modelled | met |
+| pm_cm_b | ≥ 45 deg | 80.9, worst 67.72 (ff_cold) | schematic core only | not modelled | met |
+| startup | ≤ 400 cycles | 101.4, worst 138 (ss_cold) | 101.8, worst 141.4 (ss_cold) | not modelled | met |
+| oscillation | ≥ 10 mV | 14.5, worst 12.87 (ss_cold) | 14.5, worst 12.83 (ss_cold) | not modelled | met |
+| oscillation_tt | ≥ -5000 and ≤ 5000 ppm | 418.1 (tt) | 176.2 (tt) | not modelled | met |
+| power | ≤ 10 mW | 5.45 (tt) | 5.45 (tt) | not modelled | met |
+| bias_startup | ≤ 10 us | 0.4196, worst 1.584 (ss_cold) | 0.4196, worst 1.584 (ss_cold) | not modelled | met |
+| model_bandwidth | ≤ 15 % | model row | model row | 2.162, worst 2.317 (ff_hot) | met |
+| noise_a_stretch | ≤ 4 pA/rtHz | 3.787, worst 4.332 (ff_hot) | 3.707, worst 4.222 (ff_hot) | 3.707, worst 4.222 (ff_hot) | stretch, gates nothing |
+| bw_a_stretch | ≥ 600 MHz | 621.6, worst 471 (ss_hot) | 535.6, worst 405.8 (ss_hot) | 537.6, worst 407 (ss_hot) | stretch, gates nothing |
+| bias_conducting | ≤ 5 % | 0.02457, worst 0.0277 (ff_cold) | 0.02457, worst 0.0277 (ff_cold) | not modelled | met |
+| bias_reference | ≥ 16 uA | 49.02, worst 33.46 (ss_cold) | 49.02, worst 33.46 (ss_cold) | not modelled | met |
+| startup_b | ≤ 400 cycles | 135, worst 264.7 (ff_hot) | 137.9, worst 249 (ff_hot) | not modelled | met |
+| oscillation_b | ≥ 10 mV | 14.9, worst 13.06 (ss_hot) | 14.87, worst 12.93 (ss_hot) | not modelled | met |
+| oscillation_b_tt | ≥ -5000 and ≤ 5000 ppm | 2312 (tt) | 2092 (tt) | not modelled | met |
+| loop_gain_a | ≥ 1.6  | 3.648, worst 2.489 (ss_cold) | 3.589, worst 2.399 (ss_cold) | not modelled | met |
+| loop_gain_b | ≥ 1.6  | 2.718, worst 1.686 (ff_hot) | 2.661, worst 1.739 (ff_hot) | not modelled | met |
+| drive_window_a | ≥ 12.55 and ≤ 16.97 mV | 14.5, worst 12.87 (ss_cold) | 14.5, worst 12.83 (ss_cold) | not modelled | met |
+| drive_window_b | ≥ 12.59 and ≤ 17.03 mV | 14.9, worst 13.06 (ss_hot) | 14.87, worst 12.93 (ss_hot) | not modelled | met |
+| swing_a | ≥ 0 mV | 73.87, worst 8.318 (ff_hot) | schematic core only | not modelled | met |
+| swing_b | ≥ 0 mV | 72.11, worst 30.61 (ff_hot) | schematic core only | not modelled | met |
+| startup_mismatch | ≤ 400 cycles | not run | 121.2 (tt sample 4, 6 samples) | not modelled | met |
+| startup_b_mismatch | ≤ 400 cycles | not run | 181 (tt sample 4, 6 samples) | not modelled | met |
+| bw_b_mismatch | ≥ 120 MHz | not run | 127.9 (ss_hot sample 4, 12 samples) | not modelled | met |
+| gm_feedthrough_a | ≥ 6 dB | 18.75, worst 15.3 (ss_cold) | schematic core only | not modelled | met |
+| gm_feedthrough_b | ≥ 6 dB | 9.669, worst 7.374 (ss_cold) | schematic core only | not modelled | met |
+| headroom | ≥ 0 mV | 85.36, worst 43.66 (ss_hot) | schematic core only | not modelled | met |
+| headroom_margin | ≥ 40 mV | 85.36, worst 43.66 (ss_hot) | schematic core only | not modelled | met |
+| headroom_low_supply | ≥ 40 mV | 48.38 (ff_hot vdd=1.08) | schematic core only | not modelled | met |
+| z_a_low_supply | ≥ 64 and ≤ 68 dBohm | 64.36 (ff_hot vdd=1.08) | 64.56 (ff_hot vdd=1.08) | not modelled | met |
+| headroom_mismatch | ≥ 0 mV | 21.34 (ss_hot sample 10, 24 samples) | schematic core only | not modelled | met |
+| model_bw_b | ≥ 120 MHz | model row | model row | 198.3, worst 128.9 (ss_hot) | met |
+| driver_gain_a | ≥ 2.864 and ≤ 3.874  | 3.854 (ff_cold vdd=1.32) | driver alone | not modelled | met |
+| driver_gain_b | ≥ 1.481 and ≤ 2.002  | 1.494 (ff_hot vdd=1.08) | driver alone | not modelled | met |
+| loop_phase_a | ≥ -20 and ≤ 20 deg | -1.28, worst 19.16 (ff_hot) | -3.808, worst -17.92 (ss_cold) | not modelled | met |
+| loop_phase_b | ≥ -20 and ≤ 20 deg | 14, worst 49.58 (ff_hot) | 10.77, worst 46.91 (ff_hot) | not modelled | unmet, open |
+| pm_loop_a_electrode | ≥ 45 deg | 69.82 (ss_hot electrode=0.9p) | schematic core only | not modelled | met |
+| gm_feedthrough_a_electrode | ≥ 6 dB | 8.709 (ff_cold electrode=1.1p) | schematic core only | not modelled | met |
+| pm_loop_a_high_supply | ≥ 45 deg | 74.5 (ss_cold vdd=1.32) | schematic core only | not modelled | met |
+| pm_loop_a_low_supply | ≥ 45 deg | 95.07 (ff_cold vdd=1.08) | schematic core only | not modelled | met |
+| pm_cm_a_high_supply | ≥ 45 deg | 87.59 (ss_cold vdd=1.32) | schematic core only | not modelled | met |
+| pm_cm_a_low_supply | ≥ 45 deg | 79.21 (ff_cold vdd=1.08) | schematic core only | not modelled | met |
+| gm_feedthrough_a_high_supply | ≥ 6 dB | 12.85 (ss_cold vdd=1.32) | schematic core only | not modelled | met |
+| gm_feedthrough_a_low_supply | ≥ 6 dB | 20.76 (ff_cold vdd=1.08) | schematic core only | not modelled | met |
+| pm_loop_b_high_supply | ≥ 45 deg | 22.4 (ss_cold vdd=1.32) | schematic core only | not modelled | unmet, open |
+| pm_loop_b_low_supply | ≥ 45 deg | 98.92 (ff_cold vdd=1.08) | schematic core only | not modelled | met |
+| pm_cm_b_high_supply | ≥ 45 deg | 84.09 (ss_cold vdd=1.32) | schematic core only | not modelled | met |
+| pm_cm_b_low_supply | ≥ 45 deg | 70.8 (ff_cold vdd=1.08) | schematic core only | not modelled | met |
+| gm_feedthrough_b_high_supply | ≥ 6 dB | 3.241 (ss_cold vdd=1.32) | schematic core only | not modelled | unmet, open |
+| gm_feedthrough_b_low_supply | ≥ 6 dB | 12.23 (ff_cold vdd=1.08) | schematic core only | not modelled | met |
+| loop_gain_b_low_supply | ≥ 1.6  | 1.436 (ff_hot vdd=1.08) | 1.461 (ff_hot vdd=1.08) | not modelled | unmet, open |
+| drive_window_b_low_supply | ≥ 12.59 and ≤ 17.03 mV | 11.74 (ff_hot vdd=1.08) | 11.81 (ff_hot vdd=1.08) | not modelled | unmet, open |
 
 The model bench fitted these parameters at each corner (extracted core):
 
 | corner | bw error A (%) | bw error B (%) | rin_a (ohm) | rin_b (ohm) | vsw_a (mV) | vsw_b (mV) | gd_a | gd_b | fh_a (MHz) | fh_b (MHz) | vlim (mV) | rdrv (ohm) | idd (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.09592 | -2.464 | 84.03 | 228.8 | 258.2 | 362.1 | 4.528 | 2.541 | 157 | 1447 | 13.2 | 199.3 | 4.244 |
-| ss_cold | 0.1556 | -2.265 | 91.98 | 254.3 | 275.7 | 339.1 | 4.116 | 2.089 | 126.3 | 1367 | 11.9 | 216.5 | 2.951 |
-| ss_hot | 0.1394 | -2.694 | 124.1 | 373.7 | 240.5 | 289.3 | 3.3 | 1.763 | 153.3 | 1223 | 11.9 | 220.4 | 3.409 |
-| ff_cold | -0.03564 | -0.9539 | 60.21 | 150 | 206.8 | 448.2 | 6.277 | 3.703 | 168.2 | 1628 | 14.48 | 180.4 | 5.433 |
-| ff_hot | 0.00254 | -2.581 | 81.18 | 220.4 | 166.2 | 374.4 | 4.974 | 3.007 | 205 | 1480 | 14.43 | 183 | 6.096 |
+| tt | 0.3653 | -2.162 | 84.63 | 230.5 | 250 | 359.9 | 3.773 | 2.598 | 144.1 | 625.1 | 13.18 | 201.2 | 4.542 |
+| ss_cold | 0.3172 | -1.954 | 91.9 | 252.9 | 271.7 | 340 | 3.467 | 2.208 | 117.2 | 603.1 | 11.9 | 218.7 | 3.18 |
+| ss_hot | 0.3056 | -1.742 | 123.1 | 371.5 | 243.6 | 291.8 | 3.628 | 2.355 | 135 | 526.1 | 11.99 | 222 | 3.741 |
+| ff_cold | 0.3327 | -0.9653 | 61.29 | 151.3 | 209.6 | 439.7 | 4.324 | 3.165 | 159.5 | 698.2 | 14.45 | 182.3 | 5.76 |
+| ff_hot | 0.4259 | -2.317 | 81.72 | 222.3 | 164.8 | 369.8 | 3.809 | 2.804 | 191.3 | 613.3 | 14.27 | 184.5 | 6.517 |
 <!-- end of results table -->
 
 ## Model
@@ -162,7 +182,7 @@ the motional resistance. The summary below is that run's own output.
 ```
 Esscat model records
 
-Parameter file  build/model-records-bench/spec/model/tt/esscat_model.inc (model esscat_fit), run on build/osdi/esscat.osdi
+Parameter file  build/records/tt-bench/spec/model/tt/esscat_model.inc (model esscat_fit), run on build/osdi/esscat.osdi
 Resonator       Butterworth-Van Dyke, 40 MHz series resonance, Q 10000, C0 1 pF, R_m 1 kohm (A) and 4 kohm (B)
 Bench           200 fF on each output, vdd 1.2 V, 27 C
 Integration     trapezoidal, maximum step 0.5 ns (50 points a cycle), frequencies corrected for its warping
@@ -173,36 +193,36 @@ Phase noise     estimate from .noise of the closed loop with gd scaled for a loo
                 takes S_i from in and R_m and Q_L = Q R_m / (R_m + rin + rdrv).
 
                                     range A             range B
-loop gain T at zero phase           6.1135              3.7815
-zero-phase frequency, ppm           -39.39              +17.75
-loop gain at 40 MHz                 7.614 at -33.9 deg  3.970 at +18.7 deg
-final drive, mV peak                14.68               15.30
-final motional current, uA peak     10.522              3.556
-start-up cycles, 1% kick to 90%     7392                10674
-growth a cycle, simulated           1.743e-03           8.970e-04
-growth a cycle, pi (T - 1) / Q      1.606e-03           8.738e-04
-oscillation frequency, MHz          39.998248           40.000366
-oscillation frequency, ppm          -43.80              +9.14
-  as shown before correction, ppm   -1356.4             -1303.7
+loop gain T at zero phase           4.8935              3.4961
+zero-phase frequency, ppm           -35.46              +20.17
+loop gain at 40 MHz                 5.899 at -30.9 deg  3.721 at +21.1 deg
+final drive, mV peak                14.47               15.20
+final motional current, uA peak     10.752              3.497
+start-up cycles, 1% kick to 90%     8027                11311
+growth a cycle, simulated           1.358e-03           8.072e-04
+growth a cycle, pi (T - 1) / Q      1.223e-03           7.842e-04
+oscillation frequency, MHz          39.998409           40.000489
+oscillation frequency, ppm          -39.77              +12.23
+  as shown before correction, ppm   -1352.4             -1300.6
 settle run, cycles                  22000               24000
-  extrapolated remainder, %         -0.025              -0.150
-kick run, cycles                    10985               14481
-gd scaled for a loop gain of 0.999  x 0.1839            x 0.3126
-L(100 Hz) estimate, dBc/Hz          -97.8               -96.9
-L(100 Hz) Leeson, dBc/Hz            -98.8               -97.2
-L(1 kHz) estimate, dBc/Hz           -118.9              -116.2
-L(1 kHz) Leeson, dBc/Hz             -118.2              -116.4
-L(10 kHz) estimate, dBc/Hz          -129.3              -127.1
-L(10 kHz) Leeson, dBc/Hz            -126.7              -123.9
-L(100 kHz) estimate, dBc/Hz         -128.3              -128.0
-L(100 kHz) Leeson, dBc/Hz           -127.0              -124.1
-L(1 MHz) estimate, dBc/Hz           -128.2              -127.9
-L(1 MHz) Leeson, dBc/Hz             -127.0              -124.1
-run time, s                         31                  40
+  extrapolated remainder, %         -0.034              -0.033
+kick run, cycles                    11484               15480
+gd scaled for a loop gain of 0.999  x 0.2267            x 0.3327
+L(100 Hz) estimate, dBc/Hz          -98.1               -96.7
+L(100 Hz) Leeson, dBc/Hz            -99.0               -97.0
+L(1 kHz) estimate, dBc/Hz           -119.1              -116.0
+L(1 kHz) Leeson, dBc/Hz             -118.4              -116.2
+L(10 kHz) estimate, dBc/Hz          -129.2              -126.9
+L(10 kHz) Leeson, dBc/Hz            -126.9              -123.7
+L(100 kHz) estimate, dBc/Hz         -128.3              -127.8
+L(100 kHz) Leeson, dBc/Hz           -127.2              -123.9
+L(1 MHz) estimate, dBc/Hz           -128.2              -127.8
+L(1 MHz) Leeson, dBc/Hz             -127.2              -123.9
+run time, s                         21                  27
 
 Range A oscillates.
 Range B oscillates.
-Total run time 71 s
+Total run time 48 s
 ```
 <!-- end of model records -->
 
@@ -235,7 +255,7 @@ open (model_records).
 
 | quantity | value | run |
 |---|---|---|
-| supply power, idle, range A, tt | 5.093 mW (4.24 mA at 1.2 V) | power bench at tt, extracted core, `signoff run signoff/esscat.toml` |
+| supply power, idle, range A, tt | 5.450 mW (4.54 mA at 1.2 V) | power bench at tt, extracted core, `signoff run signoff/esscat.toml` |
 | area of the drawn core | 107,996 um2 (tia_core: core amplifier, followers, R_D, 14 x 13 units of MIM with its dummy ring) | `signoff run signoff/tia_core.toml` |
 
 The CMFB, the driver and the bias are not drawn yet, so the area of the whole IP is not known.
@@ -290,8 +310,8 @@ remedy.
 The rows that are unmet are listed in signoff/pending with their best figures and reasons. In
 short, from the extracted run at the five corners unless said otherwise:
 
-- Range B's capacitive loop keeps only 22.5 degrees of phase margin and 3.3 dB of residual margin
-  at ss, -40 C, 1.32 V (35.6 degrees and 5.0 dB at 125 C), against 45 degrees and 6 dB
+- Range B's capacitive loop keeps only 22.4 degrees of phase margin and 3.2 dB of residual margin
+  at ss, -40 C, 1.32 V (35.4 degrees and 4.9 dB at 125 C), against 45 degrees and 6 dB
   (pm_loop_b_high_supply, gm_feedthrough_b_high_supply, core schematic). The driver's gain now
   moves by 8 to 15% over the supply, but the TIA's gain above 40 MHz still follows it, because the
   core pair's current is (vdd - vicm)/R_V.
