@@ -1,6 +1,6 @@
 * DRIVER FIXTURE
 * The TIA's outputs as the source: 0.7 vdd common mode behind R_D's 400 ohm, with the 200 fF of
-* the TIA fixture on each input. The load is the electrode's 1 pF and the 1.11 pF of C_dum and its
+* the TIA fixture on each input. The load is the electrode's 1 pF and the 1.08 pF of C_dum and its
 * offset, to AC ground.
 vdd vdd 0 {vdd}
 vrange range_in 0 {range_level*vdd}
