@@ -187,9 +187,11 @@ went into the plan's second revision and what the present circuit gives.
      - moderate
      - Drive pin held at AC ground by 10 nF in the TIA benches, residual loop judged by its own
        rows.
-     - The ac benches also print the response with the drive pin live. At ss_hot bw_b is
-       141.5 MHz with the loop open and 145.2 MHz with it closed (extracted), so the fixture makes
-       no row easier. gm_feedthrough_a and gm_feedthrough_b hold the residual loop at 6 dB: 11.3 dB (A) and 9.6 dB (B) at ff_cold, the worst corners (schematic core).
+     - The ac benches also print the response with the drive pin live (bw_in_loop_mhz). With the
+       present driver it falls below the loop-open rows at the slow corners, and in range B at tt
+       too; those rows cover only the loop-open TIA. gm_feedthrough_a and gm_feedthrough_b hold
+       the residual loop at 6 dB: 11.3 dB (A) and 9.6 dB (B) at ff_cold, the worst corners
+       (schematic core).
    * - V6
      - The range B deck titles read ac_a and stability_a.
      - minor
