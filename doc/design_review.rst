@@ -190,8 +190,8 @@ went into the plan's second revision and what the present circuit gives.
      - The ac benches also print the response with the drive pin live (bw_in_loop_mhz). With the
        present driver it falls below the loop-open rows at the slow corners, and in range B at tt
        too; those rows cover only the loop-open TIA. gm_feedthrough_a and gm_feedthrough_b hold
-       the residual loop at 6 dB: 11.3 dB (A) and 9.6 dB (B) at ff_cold, the worst corners
-       (schematic core).
+       the residual loop at 6 dB: 15.3 dB (A) and 7.4 dB (B) at ss_cold, the worst corners
+       (stability_a and stability_b in .ci/run, schematic core).
    * - V6
      - The range B deck titles read ac_a and stability_a.
      - minor
