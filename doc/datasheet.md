@@ -64,7 +64,8 @@ rows gate nothing.
 The TIA rows (z, bw, phase, noise) hold the drive pin at AC ground, so the oscillation loop is
 open. With the drive pin live, the residual feedthrough loop through the driver lowers the -3 dB
 bandwidth below 400 MHz in range A at ss_cold and ss_hot, and below 120 MHz in range B at tt,
-ss_cold and ss_hot. The ac benches print that bandwidth as bw_in_loop_mhz, which no row judges.
+ss_cold and ss_hot (ac_a and ac_b in `signoff run signoff/esscat.toml`, extracted core). The ac
+benches print that bandwidth as bw_in_loop_mhz, which no row judges.
 
 <!-- results table: written by doc/datasheet.py, do not edit by hand -->
 | row | limit | schematic | extracted core | model | status |
